@@ -1,0 +1,122 @@
+.subckt elb_dac D0 D1 D2 D3 D4 T1 T2 T3 T4 T5 T6 T7 VDAC VRREF IB VDDA VSS
+
+* REFERENCE BRANCH
+XMREF NREF IB VDDA VDDA sg13_hv_pmos w=17u l=20u ng=34          ; 34 units of 0.5u/20u carry the 1 uA of IB
+XCREF IB VCAS NREF VDDA sg13_hv_pmos w=17u l=2u ng=34           ; cascode, same density as the output cascodes
+
+* CASCODE BIAS
+* VCAS gets its own branch and 4 pF to VDDA. The cascode drains kick it at every code step, and a kick that
+* reached the IB diode took microseconds to leave the large gate area of the sources.
+XMCB NCB IB VDDA VDDA sg13_hv_pmos w=4u l=20u ng=8              ; 8 units, about 0.24 uA
+XNCB NCB NCB VSS VSS sg13_hv_nmos w=1u l=10u                    ; NMOS diode of the cascode bias
+XNCS VCAS NCB VSS VSS sg13_hv_nmos w=1u l=10u                   ; 1:1 sink for XPCB
+XPCB VCAS VCAS VDDA VDDA sg13_hv_pmos w=0.6u l=10u              ; narrow diode, leaves each source about 0.33 V of drain voltage
+XCCAS VCAS VDDA cap_cmim w=51.6u l=51.6u                        ; 4 pF holds VCAS during code steps
+
+* OFFSET SOURCE
+* 275.68 units set V0 / LSB = 1.000 V / 3.627 mV, so the fingers are 0.1% narrower than the others.
+XMOFF NOFF IB VDDA VDDA sg13_hv_pmos w=137.84u l=20u ng=276      ; 275.68 units
+XCOFF VDAC VCAS NOFF VDDA sg13_hv_pmos w=137.84u l=2u ng=276     ; cascode, always steered to VDAC
+
+* THERMOMETER SOURCES
+XMT1 NT1 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
+XCT1 XT1 VCAS NT1 VDDA sg13_hv_pmos w=16u l=2u ng=32           ; cascode
+XMT2 NT2 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
+XCT2 XT2 VCAS NT2 VDDA sg13_hv_pmos w=16u l=2u ng=32           ; cascode
+XMT3 NT3 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
+XCT3 XT3 VCAS NT3 VDDA sg13_hv_pmos w=16u l=2u ng=32           ; cascode
+XMT4 NT4 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
+XCT4 XT4 VCAS NT4 VDDA sg13_hv_pmos w=16u l=2u ng=32           ; cascode
+XMT5 NT5 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
+XCT5 XT5 VCAS NT5 VDDA sg13_hv_pmos w=16u l=2u ng=32           ; cascode
+XMT6 NT6 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
+XCT6 XT6 VCAS NT6 VDDA sg13_hv_pmos w=16u l=2u ng=32           ; cascode
+XMT7 NT7 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
+XCT7 XT7 VCAS NT7 VDDA sg13_hv_pmos w=16u l=2u ng=32           ; cascode
+
+* BINARY SOURCES
+XMD4 ND4 IB VDDA VDDA sg13_hv_pmos w=8u l=20u ng=16               ; 16 units
+XCD4 XD4 VCAS ND4 VDDA sg13_hv_pmos w=8u l=2u ng=16               ; cascode
+XMD3 ND3 IB VDDA VDDA sg13_hv_pmos w=4u l=20u ng=8                ; 8 units
+XCD3 XD3 VCAS ND3 VDDA sg13_hv_pmos w=4u l=2u ng=8                ; cascode
+XMD2 ND2 IB VDDA VDDA sg13_hv_pmos w=2u l=20u ng=4                ; 4 units
+XCD2 XD2 VCAS ND2 VDDA sg13_hv_pmos w=2u l=2u ng=4                ; cascode
+XMD1 ND1 IB VDDA VDDA sg13_hv_pmos w=1u l=20u ng=2                ; 2 units
+XCD1 XD1 VCAS ND1 VDDA sg13_hv_pmos w=1u l=2u ng=2                ; cascode
+XMD0 ND0 IB VDDA VDDA sg13_hv_pmos w=0.5u l=20u ng=1              ; 1 unit
+XCD0 XD0 VCAS ND0 VDDA sg13_hv_pmos w=0.5u l=2u ng=1              ; cascode
+
+* COMPLEMENTS
+XPIT1 T1B T1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNIT1 T1B T1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPIT2 T2B T2 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNIT2 T2B T2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPIT3 T3B T3 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNIT3 T3B T3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPIT4 T4B T4 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNIT4 T4B T4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPIT5 T5B T5 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNIT5 T5B T5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPIT6 T6B T6 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNIT6 T6B T6 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPIT7 T7B T7 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNIT7 T7B T7 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPID4 D4B D4 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNID4 D4B D4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPID3 D3B D3 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNID3 D3B D3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPID2 D2B D2 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNID2 D2B D2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPID1 D1B D1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNID1 D1B D1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+XPID0 D0B D0 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
+XNID0 D0B D0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+
+* STEERING SWITCHES
+* A bit at 1 turns on the switch to VDAC through its complement, a bit at 0 dumps the current to VSS.
+XSO1 VDAC T1B XT1 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU1 VSS T1 XT1 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO2 VDAC T2B XT2 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU2 VSS T2 XT2 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO3 VDAC T3B XT3 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU3 VSS T3 XT3 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO4 VDAC T4B XT4 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU4 VSS T4 XT4 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO5 VDAC T5B XT5 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU5 VSS T5 XT5 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO6 VDAC T6B XT6 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU6 VSS T6 XT6 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO7 VDAC T7B XT7 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU7 VSS T7 XT7 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSD4 VDAC D4B XD4 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV4 VSS D4 XD4 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD3 VDAC D3B XD3 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV3 VSS D3 XD3 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD2 VDAC D2B XD2 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV2 VSS D2 XD2 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD1 VDAC D1B XD1 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV1 VSS D1 XD1 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD0 VDAC D0B XD0 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV0 VSS D0 XD0 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+
+* LOAD
+* Four units in parallel make the load and two in series make VRREF, so VRREF / V0 = 2 rests on matching.
+* Each unit is two halves, which keeps every piece inside the model's voltage range at full scale.
+XRL1A VDAC NL1 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
+XRL1B NL1 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
+XRL2A VDAC NL2 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
+XRL2B NL2 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
+XRL3A VDAC NL3 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
+XRL3B NL3 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
+XRL4A VDAC NL4 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
+XRL4B NL4 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
+
+* VRREF COPY
+XMREP NREP IB VDDA VDDA sg13_hv_pmos w=34.46u l=20u ng=69        ; a quarter of XMOFF
+XCREP VRREF VCAS NREP VDDA sg13_hv_pmos w=34.46u l=2u ng=69      ; cascode
+XRR1A VRREF NR1 VSS rppd w=0.5u l=485.3u                            ; half unit
+XRR1B NR1 NR2 VSS rppd w=0.5u l=485.3u                              ; half unit
+XRR2A NR2 NR3 VSS rppd w=0.5u l=485.3u                              ; half unit
+XRR2B NR3 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
+
+.ends elb_dac
