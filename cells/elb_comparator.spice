@@ -26,10 +26,12 @@ xload_p VDDA pre_p VSS rhigh w=0.5u l=137u     ; 410 kOhm, gain near 10 without 
 xload_n VDDA pre_n VSS rhigh w=0.5u l=137u     ; matches xload_p
 
 * CLOCK GATING ON VDDD
+* CLK drives the foot of the NAND stack, the usual place for the late input. With EN
+* at the foot, whole-channel runs stopped on the middle node with a time step too small.
 xgate_pa clk_nd CLK VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=2     ; thick oxide at 1.08 V needs the width
 xgate_pb clk_nd EN VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=2     ; as xgate_pa
-xgate_na clk_nd CLK gate_mid VSS sg13_hv_nmos w=4u l=0.45u ng=2     ; stacked pair, doubled
-xgate_nb gate_mid EN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2     ; as xgate_na
+xgate_na clk_nd EN gate_mid VSS sg13_hv_nmos w=4u l=0.45u ng=2     ; stacked pair, doubled; EN on top
+xgate_nb gate_mid CLK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2     ; CLK at the foot, see above
 xgate_ip clk_d clk_nd VDDD VDDD sg13_hv_pmos w=6u l=0.4u ng=2     ; fast rising edge starts the decision
 xgate_in clk_d clk_nd VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2     ; drives the shifter and the foot
 

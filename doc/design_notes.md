@@ -21,3 +21,27 @@ The first whole-channel run cost 240 s of CPU for each microsecond of circuit ti
 - KLU took more time points and gave no gain. Trapezoidal integration gave the same cost.
 - After those changes a time point still costs about 13 ms. The circuit holds about 580 PSP transistors (3,725 equations), and loading them is 85% of the run, at 3.7 Newton iterations for each time point and 50 to 65 time points for each 100 MHz clock cycle. Most of the transistors are in the 19 level shifters, their standard-cell drivers and the DAC, which switch rarely but are evaluated at every point.
 The convert bench prints `cpu_s_per_us`, which stays far above 30 s (see the README). We kept every block on transistors and accepted the longer run: a corner's conversion deck takes about 25 minutes and the test-mode deck about 35, run in parallel by signoff.
+
+## Reset pedestal with a half-size dummy
+An exactly half-size dummy left +0.56 mV of pedestal on VINT at release, outside the 0.5 mV budget, because the overlap feedthrough of the RSTB edge is not balanced by W/2. A 0.55 um dummy against the 1 um switch gave -0.17 to -0.01 mV over the three corners, with ideal 100 ps edges on RST and RSTB.
+
+## OTA bandwidth near its floor
+The first OTA reached only 1.1 MHz of GBW, because a 2.4 pF Miller capacitor sat on a 25 uS input pair. With 2.0 pF the GBW is 1.31 to 1.36 MHz at every corner, and the 60 nA margin at tt rose from 61.6 to 64.0 degrees.
+
+## Integrator capacitance
+M1 (40 um wide) and the reset devices add about 19 fF to VINT, not a few fF, and the comparator input adds about 8 fF. The MIM went from the planned 180 fF to 174 fF. A whole-channel run at 100 nA showed about 191 fF in total before that change.
+
+## DAC settling and narrow-width effect
+The DAC first settled in 1.4 us, because its cascode gate was fed through 200 kOhm from the IB diode and every code step kicked it. A separate 0.24 uA branch with 4 pF to VDDA brought settling to 206 ns. The sources first had finger widths from 0.5 to 8.6 um, and the narrow-width effect gave -0.54 LSB of DNL at every 16-code boundary. Every source is now built from 0.5 um fingers. The injector mirror read +3.6% high for the same reason (5 um against 1.6 um fingers) and now uses 0.8 um fingers on both sides.
+
+## Comparator input load against offset
+A plain NMOS pair large enough for 2 mV of offset sigma loaded INN with about 60 fF. PMOS source followers, each in its own well tied to its source, now sit in front of the preamplifier and bring the load to 8 fF. The StrongARM first always gave the same decision, because the SR latch loaded the two latch nodes unequally. Minimum-size buffers on both latch nodes and a weaker tail fixed it. A 6/0.5 um cascode passed 1.2 mV of kickback back to INN, and a 10/1.5 um cascode cut it to 0.11 mV.
+
+## Comparator tracking lag
+The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. In the first whole-channel run at tt it read 100 nA 3.1% high, 30 nA 4.6% high and 600 nA 3.6% low. More follower and preamplifier current would shorten the lag, but the comparator already uses its 20 uA.
+
+## Supply ripple moves the electrode
+The first ripple run read 100 nA 11.5% high with 20 mV of square ripple on VDDA. VINT fell 16% faster while the electrode potential rose by 0.8 mV, which drives 16 nA through the 50 kOhm of the Randles cell into its double layer. An RC filter on the OTA supply (10 kOhm, 10 pF) changed nothing, so the rectification is not in the OTA supply path. The cause is still open, and the ripple row stands in signoff/pending.
+
+## Comparator clock gate stopped the transient
+The first full run at the corners stopped six whole-channel transients with "Timestep too small" on the middle node of the comparator's clock NAND (`gate_mid`): four at 62.5 ns, the first clock edge after EN rises, at the fast corner, and two in a mismatch sample at tt. Each stopped run voids every figure of its deck. The EN device sat at the foot of the stack and CLK above it. With CLK at the foot and EN on top, the failing fast-corner run passed the same edge. The stack now has CLK at the foot.
