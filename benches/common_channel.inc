@@ -1,7 +1,10 @@
 * SUPPLIES AND BIAS
 * A square ripple in phase with CLK when ripple is set
 vdda vdda 0 pulse({vdd-ripple/2} {vdd+ripple/2} 2.5n 100p 100p 4.9n 10n)
-vddd vddd 0 {vddd}
+* The logic supply arrives through its pin and board with a local decoupling.
+vddd vddd_pin 0 {vddd}
+rvddd vddd_pin vddd 1
+cvddd vddd 0 1n
 ibias vdda ibias 1u
 
 * ELECTRODE

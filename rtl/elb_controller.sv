@@ -110,6 +110,14 @@ module elb_controller
     end
   end
 
+  // COMPARATOR ENABLE
+  // The comparator gates its clock with this enable, so it moves only after a falling edge, while CLK is low.
+  logic en_low;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) en_low <= 1'b0;
+    else        en_low <= en_q;
+  end
+
   // TEST MODE
   // The injector follows TEST and TCODE only while the integrator is held, so the open-pin loop settles before a release.
   // While RST_N is low, standard-cell muxes beside the controller pass TEST and TCODE straight through.
@@ -122,7 +130,7 @@ module elb_controller
 
   // OUTPUTS
   // Every output is 0 in the frame-start state, because the co-simulated controller drives 0 at an operating point.
-  assign cmp_en    = en_q;
+  assign cmp_en    = en_low;
   assign integrate = integrate_q;
   assign hold      = hold_q;
   assign dac_bin   = code[4:0];

@@ -45,3 +45,6 @@ The first ripple run read 100 nA 11.5% high with 20 mV of square ripple on VDDA.
 
 ## Comparator clock gate stopped the transient
 The first full run at the corners stopped six whole-channel transients with "Timestep too small" on the middle node of the comparator's clock NAND (`gate_mid`): four at 62.5 ns, the first clock edge after EN rises, at the fast corner, and two in a mismatch sample at tt. Each stopped run voids every figure of its deck. The EN device sat at the foot of the stack and CLK above it. With CLK at the foot and EN on top, the failing fast-corner run passed the same edge. The stack now has CLK at the foot.
+
+## VDDD branch at the first gated clock edge
+After the stack change, the tt conversion at 600 nA still stopped with "Timestep too small" on the VDDD source branch at 62.5 ns, and two test-mode and ripple runs stopped the same way at clock edges just before a crossing. The controller raised EN right after a rising edge, while CLK was high, so the comparator's AND gate passed a shortened first evaluation. We now retime the comparator enable on the falling edge of CLK (`en_low`), as a clock-gating enable must be, and the whole-channel benches feed VDDD through 1 Ohm with 1 nF of decoupling instead of an ideal source. Either change alone let the failing 600 nA run pass the 62.5 ns edge.
