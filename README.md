@@ -21,7 +21,42 @@ The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlist (no block is drawn yet), in the `signoff run` of this commit unless the row says otherwise. Rows that are not met or not measured stand in signoff/pending, which CI prints.
+
+| specification row | limit | result | bench and corner | status |
+|---|---|---|---|---|
+| function_typical, 30 nA after 300 nA calibration | within 6% | FUNCTION_TYPICAL | convert, tt | FUNCTION_STATUS |
+| convert_100n | within 6% | +4.4% (tt), +3.6% (slow) | convert | not measured at fast (stopped run) |
+| convert_600n | within 8% | -4.7% (tt), -6.0% (slow) | convert | not measured at fast (stopped run) |
+| overrange, 2 uA flagged | flagged | flagged at tt and slow | convert | not measured at fast |
+| electrode_shift | within 1 mV | 0.0002 mV worst | electrode, all corners, vset 0.4 and 0.7 | met |
+| electrode_offset, 3 sigma (reported) | none | 6.1 mV | electrode, 30 samples at tt | reported |
+| loop_60n | at least 45 deg | 60.5 deg worst | loop, fast | met |
+| loop_600n | at least 45 deg | 78.1 deg worst | loop, fast | met |
+| loop_open_120n | at least 45 deg | 66.4 deg worst | loop, fast | met |
+| loop_open_600n | at least 45 deg | 72.3 deg worst | loop, fast | met |
+| loop_2n, loop_20p (reported) | none | 16.5 deg, 8.6 deg worst | loop | reported |
+| reset_buffer | at least 45 deg | 59.2 deg worst | reset_buffer, fast | met |
+| power | at most 270 uW | 187 uW | power, tt | met |
+| ripple | within 2% | +10% in an earlier tt run | ripple | not met (cause open) |
+| test_mode_low, test_mode_high | within 10% | -0.7% to +4.9% in an earlier tt run | testmode | not measured at tt and fast (stopped runs) |
+| model_agreement, logic and flow rows | | | | not built yet |
+
+The convert bench also prints the CPU time that ngspice spends for each microsecond of whole-channel transient (`cpu_s_per_us`, no row). It was CPU_FIGURE at tt against the 30 s that the plan assumed. The design notes say why, and a whole `signoff run` takes about 100 minutes on 8 cores.
+
+Block figures from each block's own bench, at tt, on the schematic (runs made while the blocks were designed, with `signoff sim`):
+
+| block | figure | result | target |
+|---|---|---|---|
+| elb_ota | open-loop gain over 0.2 to 2.5 V, GBW, supply | at least 111 dB, 1.31 to 1.36 MHz, 10.1 uA (all corners) | 80 dB, 1 to 2 MHz, 12 uA |
+| elb_dac | INL, DNL, settling, supply | 4e-5 LSB, 2e-6 LSB, 206 ns, 19.1 uA | 0.5 LSB, 0.5 LSB, 1 us, 20 uA |
+| elb_sample_hold | pedestal, droop over 1 us | 0.15 mV, below 0.01 mV | 0.9 mV, 0.36 mV |
+| elb_reset_buffer | output resistance, settling, supply | 0.08 kOhm, 0.70 us, 7.1 uA | 5 kOhm, 10 us, 8 uA |
+| elb_injector | code error, leakage | +0.06%, 2.8 fA | 5%, 100 fA |
+| elb_comparator | delay at 10 mV, offset sigma, kickback, load | 1.6 ns, 1.62 mV (6 samples), 0.28 mV, 8.4 fF | 5 ns, 2 mV, 1 mV, 25 fF |
+| elb_level_up | delay into 50 fF | 1.12 ns | 2 ns |
+
+The comparator figures were taken before its clock NAND stack was reordered. These block rows are also in signoff/elbion.toml and are judged at every corner by `signoff run`.
 
 ## Using it
 

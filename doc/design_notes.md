@@ -48,3 +48,6 @@ The first full run at the corners stopped six whole-channel transients with "Tim
 
 ## VDDD branch at the first gated clock edge
 After the stack change, the tt conversion at 600 nA still stopped with "Timestep too small" on the VDDD source branch at 62.5 ns, and two test-mode and ripple runs stopped the same way at clock edges just before a crossing. The controller raised EN right after a rising edge, while CLK was high, so the comparator's AND gate passed a shortened first evaluation. We now retime the comparator enable on the falling edge of CLK (`en_low`), as a clock-gating enable must be, and the whole-channel benches feed VDDD through 1 Ohm with 1 nF of decoupling instead of an ideal source. Either change alone let the failing 600 nA run pass the 62.5 ns edge.
+
+## Time step too small at a decision edge
+With both changes above, whole-channel runs still stop at the clock edge where the comparator decides a slow crossing (fast corner 100 nA at 1.8325 us, tt test codes, the rippled tt run), now on the VDDA source branch. Raising the transient iteration limit (itl4 = 100) left the fast-corner run stopping at the same edge, and feeding VDDA through 1 Ohm with 1 nF moved the trouble to a bridge output at that edge. The latch near balance is the likely cause, and the fix is still open. Every stopped run voids its deck, so the rows of those decks stand in signoff/pending.
