@@ -6,6 +6,7 @@ Elbion conversion of 300, 100, 600 and 30 nA and 2 uA by the whole channel
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
 
 .control
+* An error line voids the whole deck, so a frame without VALID ends the run there.
 * Each current runs from its own operating point in reset, because the electrode takes 40 us to settle after a step.
 foreach current 300n 100n 600n 30n 2u
   alterparam ifar = $current
@@ -18,6 +19,7 @@ foreach current 300n 100n 600n 30n 2u
   let half = v(vddd)[0] / 2
   if v(valid)[last] lt half
     echo "error: no VALID within 12 us for $current"
+    quit
   end
   let count = 0
   let weight = 1

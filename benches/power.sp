@@ -7,6 +7,7 @@ Elbion analog supply power while converting 100 nA with the comparator clocked
 .save v(vdda) i(vdda)
 
 .control
+* An error line voids the whole deck, so a frame without VALID ends the run there.
 set current = p100n
 reset
 stop when v(valid) > 0.9
@@ -17,6 +18,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1

@@ -6,6 +6,7 @@ Elbion 100 nA reading with and without a 20 mV square ripple on VDDA in phase wi
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
 
 .control
+* An error line voids the whole deck, so a frame without VALID ends the run there.
 alterparam ripple = 0
 set current = quiet
 reset
@@ -17,6 +18,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -47,6 +49,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1

@@ -6,6 +6,7 @@ Elbion test mode: 300 nA calibration, then injector codes 3 to 15 with the elect
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
 
 .control
+* An error line voids the whole deck, so a frame without VALID ends the run there.
 alterparam ifar = 300n
 set current = cal
 reset
@@ -17,6 +18,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -55,6 +57,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -88,6 +91,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -121,6 +125,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -154,6 +159,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -187,6 +193,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -220,6 +227,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -253,6 +261,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -286,6 +295,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -319,6 +329,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -352,6 +363,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -385,6 +397,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -418,6 +431,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
@@ -451,6 +465,7 @@ let last = length(time) - 1
 let half = v(vddd)[0] / 2
 if v(valid)[last] lt half
   echo "error: no VALID within 12 us for $current"
+  quit
 end
 let count = 0
 let weight = 1
