@@ -101,7 +101,7 @@ module elb_controller
         en_q      <= 1'b0;
         code      <= '0;
         hold_q    <= 1'b0;
-        count     <= expired ? 17'(LAST) : sample;
+        count     <= expired ? 17'(LAST) : sample - 17'(COMPARATOR_LAG);
         over      <= crossed && sample == 17'(FIRST);
         under     <= expired;
         valid     <= 1'b1;

@@ -2,6 +2,9 @@
 `timescale 1ns / 1ps
 package elb_table_pkg;
 
+  // clocks by which the comparator trails a falling VINT, taken off COUNT
+  localparam int COMPARATOR_LAG = 2;
+
   // clock n at which VREF steps to each code
   function automatic logic [16:0] step_at(input logic [7:0] code);
     case (code)

@@ -21,13 +21,13 @@ The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is 
 
 ## Results
 
-Every figure below comes from the schematic netlist (no block is drawn yet), in the `signoff run` of this commit unless the row says otherwise. Rows that are not met or not measured stand in signoff/pending, which CI prints.
+Every figure below comes from the schematic netlist (no block is drawn yet). The whole-channel figures come from the `.ci/run` of the commit before the comparator lag was taken off COUNT, recomputed from that run's counts with the two clocks taken off, because the constant changes no analog waveform. A complete run of this commit had not been made when the table was written. Rows that are not met or not measured stand in signoff/pending, which CI prints.
 
 | specification row | limit | result | bench and corner | status |
 |---|---|---|---|---|
-| function_typical, 30 nA after 300 nA calibration | within 6% | FUNCTION_TYPICAL | convert, tt | FUNCTION_STATUS |
-| convert_100n | within 6% | +4.4% (tt), +3.6% (slow) | convert | not measured at fast (stopped run) |
-| convert_600n | within 8% | -4.7% (tt), -6.0% (slow) | convert | not measured at fast (stopped run) |
+| function_typical, 30 nA after 300 nA calibration | within 6% | +3.35% (+6.00% before the lag was taken off) | convert, tt | met |
+| convert_100n | within 6% | +2.5% (tt), +2.0% (slow) | convert | not measured at fast (stopped run) |
+| convert_600n | within 8% | -2.1% (tt), -4.0% (slow) | convert | not measured at fast (stopped run) |
 | overrange, 2 uA flagged | flagged | flagged at tt and slow | convert | not measured at fast |
 | electrode_shift | within 1 mV | 0.0002 mV worst | electrode, all corners, vset 0.4 and 0.7 | met |
 | electrode_offset, 3 sigma (reported) | none | 6.1 mV | electrode, 30 samples at tt | reported |
@@ -42,7 +42,7 @@ Every figure below comes from the schematic netlist (no block is drawn yet), in 
 | test_mode_low, test_mode_high | within 10% | -0.7% to +4.9% in an earlier tt run | testmode | not measured at tt and fast (stopped runs) |
 | model_agreement, logic and flow rows | | | | not built yet |
 
-The convert bench also prints the CPU time that ngspice spends for each microsecond of whole-channel transient (`cpu_s_per_us`, no row). It was CPU_FIGURE at tt against the 30 s that the plan assumed. The design notes say why, and a whole `signoff run` takes about 100 minutes on 8 cores.
+The convert bench also prints the CPU time that ngspice spends for each microsecond of whole-channel transient (`cpu_s_per_us`, no row). It was 286 s at tt in that run, with eight runs sharing the machine, against the 30 s that the plan assumed. The design notes say why, and a whole `signoff run` takes about 100 minutes on 8 cores.
 
 Block figures from each block's own bench, at tt, on the schematic (runs made while the blocks were designed, with `signoff sim`):
 

@@ -38,7 +38,7 @@ The DAC first settled in 1.4 us, because its cascode gate was fed through 200 kO
 A plain NMOS pair large enough for 2 mV of offset sigma loaded INN with about 60 fF. PMOS source followers, each in its own well tied to its source, now sit in front of the preamplifier and bring the load to 8 fF. The StrongARM first always gave the same decision, because the SR latch loaded the two latch nodes unequally. Minimum-size buffers on both latch nodes and a weaker tail fixed it. A 6/0.5 um cascode passed 1.2 mV of kickback back to INN, and a 10/1.5 um cascode cut it to 0.11 mV.
 
 ## Comparator tracking lag
-The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. In the first whole-channel run at tt it read 100 nA 3.1% high, 30 nA 4.6% high and 600 nA 3.6% low. More follower and preamplifier current would shorten the lag, but the comparator already uses its 20 uA.
+The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. With the final front end, the CI run at tt read 30 nA 6.00% high, just outside the specification's 6%, 100 nA 4.4% high and 600 nA 4.7% low. At 300 nA the comparator flipped three clock edges after VINT crossed VREF, where the controller had assumed one. More follower and preamplifier current would shorten the lag, but the comparator already uses its 20 uA. The controller now takes two clocks of comparator lag off COUNT (`COMPARATOR_LAG`, from the reference table generator, so the model will use the same constant). The constant changes no analog waveform, and the same run's counts then give +3.4% at 30 nA, +2.5% at 100 nA and -2.1% at 600 nA at tt.
 
 ## Supply ripple moves the electrode
 The first ripple run read 100 nA 11.5% high with 20 mV of square ripple on VDDA. VINT fell 16% faster while the electrode potential rose by 0.8 mV, which drives 16 nA through the 50 kOhm of the Randles cell into its double layer. An RC filter on the OTA supply (10 kOhm, 10 pF) changed nothing, so the rectification is not in the OTA supply path. The cause is still open, and the ripple row stands in signoff/pending.
