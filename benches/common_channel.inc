@@ -1,6 +1,17 @@
+* WHOLE-CHANNEL TOLERANCES
+* The whole channel runs with abstol 1e-10 and chgtol 1e-13, which keep the counts of the default tolerances and
+* halve the time points. Benches of pA figures never include this file and keep the tight defaults.
+.option abstol=1e-10 chgtol=1e-13
+
+* TEST CODE BITS
+.param tc0={tcode-2*floor(tcode/2)} tc1={floor(tcode/2)-2*floor(tcode/4)}
+.param tc2={floor(tcode/4)-2*floor(tcode/8)} tc3={floor(tcode/8)}
+
 * SUPPLIES AND BIAS
-* A square ripple in phase with CLK when ripple is set
-vdda vdda 0 pulse({vdd-ripple/2} {vdd+ripple/2} 2.5n 100p 100p 4.9n 10n)
+* The ripple is a square in phase with CLK, centred on the supply at which the operating point is taken.
+vsupply vdda_dc 0 {vdd}
+vcentre vdda_sq vdda_dc pwl(0 0 2.4n 0 2.5n {-ripple/2})
+vripple vdda vdda_sq pulse(0 {ripple} 2.5n 100p 100p 4.9n 10n)
 * The logic supply arrives through its pin and board with a local decoupling.
 vddd vddd_pin 0 {vddd}
 rvddd vddd_pin vddd 1
@@ -34,3 +45,6 @@ rtc0 tc0_src tc0 1k
 
 xtop vdda vddd 0 ibias vset we clk rst_n test tc3 tc2 tc1 tc0
 + c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 over under valid elb_top
+
+.save v(valid) v(over) v(under) v(vddd) v(xtop.xfe.vint)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)

@@ -13,6 +13,7 @@ RDAC vdda ib_dac 1meg
 
 * CONTROLS
 VEN en 0 dc 0
+VENB enb 0 dc {vdd}
 VC0 c0 0 dc 0
 VC1 c1 0 dc 0
 VC2 c2 0 dc 0
@@ -21,7 +22,7 @@ VC3 c3 0 dc 0
 * DEVICE UNDER TEST
 * The conveyor holds WE at the set potential, 0.4 to 0.7 V.
 VINJSUP vdda vdda_inj 0
-XINJ we en c0 c1 c2 c3 ib_inj vdda_inj 0 elb_injector
+XINJ we en enb c0 c1 c2 c3 ib_inj vdda_inj 0 elb_injector
 VWE we 0 dc 0.7
 
 .control
@@ -49,6 +50,7 @@ alter vwe dc = 0.7
 * CODES
 * Every code is read with WE at 0.7 V, then once more at 0.4 V, where the sinks have the least headroom.
 alter ven dc = $hi
+alter venb dc = 0
 foreach level 0.7 0.4
   alter vwe dc = $level
   set errors = ( )

@@ -1,25 +1,24 @@
 elb_level_up delay and static current
 
 * SUPPLIES
-* The driver has its own VDDD source, so i(vddd) is the cell current alone.
 vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
 vdrv vdrv 0 {vddd}
 
-* INPUT FROM A KIT BUFFER
+* INPUTS FROM A KIT BUFFER AND INVERTER
 vstim stim 0 pulse(0 {vddd} 5n 100p 100p 10n 40n)
 xdrive in stim vdrv 0 sg13g2_buf_2
+xdriveb inb stim vdrv 0 sg13g2_inv_2
 
 * DEVICE UNDER TEST
-xdut in out outb vdda vddd 0 elb_level_up
+xdut in inb out outb vdda 0 elb_level_up
 cout out 0 50f
 coutb outb 0 50f
 
 .control
-save v(in) v(out) v(outb) v(vdda) v(vddd) i(vdda) i(vddd)
+save v(in) v(out) v(outb) v(vdda) v(vdrv) i(vdda)
 tran 5p 40n
 let half_a = 0.5 * v(vdda)[0]
-let half_d = 0.5 * v(vddd)[0]
+let half_d = 0.5 * v(vdrv)[0]
 
 * DELAYS
 meas tran out_rise_s trig v(in) val=$&half_d rise=1 targ v(out) val=$&half_a rise=1
@@ -36,9 +35,7 @@ print out_rise_ns out_fall_ns outb_rise_ns outb_fall_ns delay_ns
 * STATIC CURRENT
 meas tran vdda_high_a avg i(vdda) from=12n to=15n
 meas tran vdda_low_a avg i(vdda) from=32n to=40n
-meas tran vddd_high_a avg i(vddd) from=12n to=15n
-meas tran vddd_low_a avg i(vddd) from=32n to=40n
-let static_na = max(max(abs(vdda_high_a), abs(vdda_low_a)), max(abs(vddd_high_a), abs(vddd_low_a))) * 1e9
+let static_na = max(abs(vdda_high_a), abs(vdda_low_a)) * 1e9
 print static_na
 .endc
 

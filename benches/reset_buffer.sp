@@ -12,7 +12,8 @@ RINJ vdda ib_inj 1meg
 
 * REFERENCE
 * VRREF comes from the DAC's own resistor pair. The AC source sits in series with the buffer's input only.
-XDAC 0 0 0 0 0 0 0 0 0 0 0 0 vdac vrref ib_dac vdda 0 elb_dac
+XDAC 0 0 0 0 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vdac vrref ib_dac vdda 0 elb_dac
+VDDD vddd 0 {vddd}
 VAC vin vrref dc 0 ac 1
 
 * DEVICE UNDER TEST

@@ -1,4 +1,4 @@
-.subckt elb_dac D0 D1 D2 D3 D4 T1 T2 T3 T4 T5 T6 T7 VDAC VRREF IB VDDA VSS
+.subckt elb_dac D0 D1 D2 D3 D4 T1 T2 T3 T4 T5 T6 T7 D0B D1B D2B D3B D4B T1B T2B T3B T4B T5B T6B T7B VDAC VRREF IB VDDA VSS
 
 * REFERENCE BRANCH
 XMREF NREF IB VDDA VDDA sg13_hv_pmos w=17u l=20u ng=34          ; 34 units of 0.5u/20u carry the 1 uA of IB
@@ -46,58 +46,84 @@ XCD1 XD1 VCAS ND1 VDDA sg13_hv_pmos w=1u l=2u ng=2                ; cascode
 XMD0 ND0 IB VDDA VDDA sg13_hv_pmos w=0.5u l=20u ng=1              ; 1 unit
 XCD0 XD0 VCAS ND0 VDDA sg13_hv_pmos w=0.5u l=2u ng=1              ; cascode
 
-* COMPLEMENTS
-XPIT1 T1B T1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNIT1 T1B T1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPIT2 T2B T2 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNIT2 T2B T2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPIT3 T3B T3 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNIT3 T3B T3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPIT4 T4B T4 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNIT4 T4B T4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPIT5 T5B T5 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNIT5 T5B T5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPIT6 T6B T6 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNIT6 T6B T6 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPIT7 T7B T7 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNIT7 T7B T7 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPID4 D4B D4 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNID4 D4B D4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPID3 D3B D3 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNID3 D3B D3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPID2 D2B D2 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNID2 D2B D2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPID1 D1B D1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNID1 D1B D1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
-XPID0 D0B D0 VDDA VDDA sg13_hv_pmos w=1u l=0.4u                   ; minimum inverter
-XNID0 D0B D0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u                  ; minimum inverter
+* SWITCH DRIVERS
+* Each bit arrives as two VDDD phases, and a cross-coupled pair on VDDA drives its switch gates. The gate that
+* falls leads the one that rises, so a source always has a path and its cascode never collapses.
+XLND0 GD0 D0 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2             ; a 1 pulls the output switch on, wins at VDDD 1.08 V
+XLDD0 HD0 D0B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2            ; a 0 pulls the dump switch on
+XLPD0 GD0 HD0 VDDA VDDA sg13_hv_pmos w=0.7u l=1u                  ; weak, loses the fight
+XLQD0 HD0 GD0 VDDA VDDA sg13_hv_pmos w=0.7u l=1u                  ; matches XLPD0
+XLND1 GD1 D1 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDD1 HD1 D1B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPD1 GD1 HD1 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQD1 HD1 GD1 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLND2 GD2 D2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDD2 HD2 D2B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPD2 GD2 HD2 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQD2 HD2 GD2 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLND3 GD3 D3 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDD3 HD3 D3B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPD3 GD3 HD3 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQD3 HD3 GD3 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLND4 GD4 D4 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDD4 HD4 D4B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPD4 GD4 HD4 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQD4 HD4 GD4 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLNT1 GT1 T1 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDT1 HT1 T1B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPT1 GT1 HT1 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQT1 HT1 GT1 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLNT2 GT2 T2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDT2 HT2 T2B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPT2 GT2 HT2 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQT2 HT2 GT2 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLNT3 GT3 T3 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDT3 HT3 T3B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPT3 GT3 HT3 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQT3 HT3 GT3 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLNT4 GT4 T4 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDT4 HT4 T4B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPT4 GT4 HT4 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQT4 HT4 GT4 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLNT5 GT5 T5 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDT5 HT5 T5B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPT5 GT5 HT5 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQT5 HT5 GT5 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLNT6 GT6 T6 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDT6 HT6 T6B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPT6 GT6 HT6 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQT6 HT6 GT6 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLNT7 GT7 T7 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLDT7 HT7 T7B VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XLPT7 GT7 HT7 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
+XLQT7 HT7 GT7 VDDA VDDA sg13_hv_pmos w=0.7u l=1u
 
 * STEERING SWITCHES
-* A bit at 1 turns on the switch to VDAC through its complement, a bit at 0 dumps the current to VSS.
-XSO1 VDAC T1B XT1 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
-XSU1 VSS T1 XT1 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
-XSO2 VDAC T2B XT2 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
-XSU2 VSS T2 XT2 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
-XSO3 VDAC T3B XT3 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
-XSU3 VSS T3 XT3 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
-XSO4 VDAC T4B XT4 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
-XSU4 VSS T4 XT4 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
-XSO5 VDAC T5B XT5 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
-XSU5 VSS T5 XT5 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
-XSO6 VDAC T6B XT6 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
-XSU6 VSS T6 XT6 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
-XSO7 VDAC T7B XT7 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
-XSU7 VSS T7 XT7 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
-XSD4 VDAC D4B XD4 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
-XSV4 VSS D4 XD4 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
-XSD3 VDAC D3B XD3 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
-XSV3 VSS D3 XD3 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
-XSD2 VDAC D2B XD2 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
-XSV2 VSS D2 XD2 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
-XSD1 VDAC D1B XD1 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
-XSV1 VSS D1 XD1 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
-XSD0 VDAC D0B XD0 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
-XSV0 VSS D0 XD0 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+* A bit at 1 turns on the switch to VDAC, a bit at 0 dumps the current to VSS.
+XSO1 VDAC GT1 XT1 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU1 VSS HT1 XT1 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO2 VDAC GT2 XT2 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU2 VSS HT2 XT2 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO3 VDAC GT3 XT3 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU3 VSS HT3 XT3 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO4 VDAC GT4 XT4 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU4 VSS HT4 XT4 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO5 VDAC GT5 XT5 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU5 VSS HT5 XT5 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO6 VDAC GT6 XT6 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU6 VSS HT6 XT6 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSO7 VDAC GT7 XT7 VDDA sg13_hv_pmos w=1u l=0.4u                   ; small, the cascode sets the output resistance
+XSU7 VSS HT7 XT7 VDDA sg13_hv_pmos w=1u l=0.4u                     ; dump switch, same as the output switch
+XSD4 VDAC GD4 XD4 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV4 VSS HD4 XD4 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD3 VDAC GD3 XD3 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV3 VSS HD3 XD3 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD2 VDAC GD2 XD2 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV2 VSS HD2 XD2 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD1 VDAC GD1 XD1 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV1 VSS HD1 XD1 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
+XSD0 VDAC GD0 XD0 VDDA sg13_hv_pmos w=0.5u l=0.4u                 ; half width for 16 units or less
+XSV0 VSS HD0 XD0 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch, same as the output switch
 
 * LOAD
 * Four units in parallel make the load and two in series make VRREF, so VRREF / V0 = 2 rests on matching.

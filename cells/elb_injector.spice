@@ -1,8 +1,4 @@
-.subckt elb_injector OUT EN C0 C1 C2 C3 IB VDDA VSS
-
-* ENABLE
-XPEN ENB EN VDDA VDDA sg13_hv_pmos w=1u l=0.4u         ; minimum inverter
-XNEN ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u        ; minimum inverter
+.subckt elb_injector OUT EN ENB C0 C1 C2 C3 IB VDDA VSS
 
 * PMOS REFERENCE
 XMPD PGATE PGATE VDDA VDDA sg13_hv_pmos w=20u l=40u ng=25  ; takes the 1 uA from elb_bias, 800 um2 for matching

@@ -1,12 +1,9 @@
-.subckt elb_level_up IN OUT OUTB VDDA VDDD VSS
-
-* INPUT INVERTER ON VDDD
-xinv_p inb IN VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=2     ; thick oxide at 1.08 V, drives 12 fF of pull-down gate
-xinv_n inb IN VSS VSS sg13_hv_nmos w=1.5u l=0.45u     ; balances xinv_p
+.subckt elb_level_up IN INB OUT OUTB VDDA VSS
 
 * CROSS-COUPLED SHIFTER
+* The driver pair on VDDD gives both phases, so the cell has no inverter of its own there.
 xpull_a xb IN VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; beats the load at VDDD 1.08 V, VDDA 3.6 V
-xpull_b x inb VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; matches xpull_a
+xpull_b x INB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; matches xpull_a
 xload_a xb x VDDA VDDA sg13_hv_pmos w=0.7u l=1u     ; weak enough to lose the fight
 xload_b x xb VDDA VDDA sg13_hv_pmos w=0.7u l=1u     ; matches xload_a
 

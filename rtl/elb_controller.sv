@@ -101,7 +101,7 @@ module elb_controller
         en_q      <= 1'b0;
         code      <= '0;
         hold_q    <= 1'b0;
-        count     <= expired ? 17'(LAST) : sample - 17'(COMPARATOR_LAG);
+        count     <= expired ? 17'(LAST) : sample;
         over      <= crossed && sample == 17'(FIRST);
         under     <= expired;
         valid     <= 1'b1;
@@ -120,23 +120,33 @@ module elb_controller
 
   // TEST MODE
   // The injector follows TEST and TCODE only while the integrator is held, so the open-pin loop settles before a release.
-  // While RST_N is low, standard-cell muxes beside the controller pass TEST and TCODE straight through.
-  always_ff @(posedge clk) begin
-    if (!rst_n || finish) begin
-      inj_en_q   <= test;
-      inj_code_q <= tcode;
+  // Under reset, and until the first clock after it, the pins pass straight through; standard-cell gates beside the
+  // controller repeat that pass-through, because the co-simulated controller drives 0 at an operating point.
+  logic inj_held;                   // 0 passes the pins through
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      inj_held   <= 1'b0;
+      inj_en_q   <= 1'b0;
+      inj_code_q <= '0;
+    end else begin
+      inj_held <= 1'b1;
+      if (!inj_held || finish) begin
+        inj_en_q   <= test;
+        inj_code_q <= tcode;
+      end
     end
   end
 
   // OUTPUTS
-  // Every output is 0 in the frame-start state, because the co-simulated controller drives 0 at an operating point.
+  // Every output but the injector's is 0 in the frame-start state, because the co-simulated controller drives 0 at
+  // an operating point.
   assign cmp_en    = en_low;
   assign integrate = integrate_q;
   assign hold      = hold_q;
   assign dac_bin   = code[4:0];
   assign dac_therm = {code[7:5] >= 3'd7, code[7:5] >= 3'd6, code[7:5] >= 3'd5, code[7:5] >= 3'd4,
                       code[7:5] >= 3'd3, code[7:5] >= 3'd2, code[7:5] >= 3'd1};
-  assign inj_en    = inj_en_q;
-  assign inj_code  = inj_code_q;
+  assign inj_en    = inj_held ? inj_en_q : test;
+  assign inj_code  = inj_held ? inj_code_q : tcode;
 
 endmodule
