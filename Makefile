@@ -4,12 +4,32 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CONTROLLER := build/elb_cosim.so
 RTL := rtl/elb_table_pkg.sv rtl/elb_controller.sv
 
-.PHONY: all build table test pytest signoff sim-% clean
+DEMO_LOG := build/signoff/demo.sim.demo/spec/demo/tt/run.log
 
-all: build
+.PHONY: all demo convert crossings build table test pytest signoff sim-% clean
+
+all: demo
+
+# 300 nA calibrates the gain and 600 nA is read with it; each frame prints its count as it ends.
+demo: build
+	@rm -rf build/signoff/demo.sim.demo
+	@echo "Converting 300 nA and 600 nA at typical, a few minutes of simulation"
+	@signoff sim benches/demo.toml demo --corner tt > build/demo.out 2>&1 & sim=$$!; shown=0; \
+	while kill -0 $$sim 2>/dev/null; do \
+	  sleep 5; \
+	  lines=$$(grep -sh '^count_' $(DEMO_LOG) | tail -n +$$((shown + 1))); \
+	  if [ -n "$$lines" ]; then echo "$$lines"; shown=$$((shown + $$(echo "$$lines" | wc -l))); fi; \
+	done; \
+	wait $$sim; status=$$?; cat build/demo.out; exit $$status
+
+convert: build
 	signoff sim signoff/elbion.toml convert --corner tt
 
 build: $(CONTROLLER)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md.
+crossings: build
+	$(PYTHON) -m tools.crossings doc/crossings.md
 
 # Verilator's library, unlike Icarus, can be loaded again after an ngspice reset.
 $(CONTROLLER): $(RTL) benches/elb_cosim.v

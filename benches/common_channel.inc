@@ -10,7 +10,7 @@
 * SUPPLIES AND BIAS
 * The ripple is a square in phase with CLK, centred on the supply at which the operating point is taken.
 vsupply vdda_dc 0 {vdd}
-vcentre vdda_sq vdda_dc pwl(0 0 2.4n 0 2.5n {-ripple/2})
+vcentre vdda_sq vdda_dc pwl(0 0 2.5n 0 2.6n {-ripple/2})
 vripple vdda vdda_sq pulse(0 {ripple} 2.5n 100p 100p 4.9n 10n)
 * The logic supply arrives through its pin and board with a local decoupling.
 vddd vddd_pin 0 {vddd}

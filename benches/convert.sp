@@ -6,7 +6,7 @@ Elbion conversion of 300, 100, 600 and 30 nA and 2 uA by the whole channel
 .control
 foreach current 300n 100n 600n 30n 2u
   alterparam ifar = $current
-  set label = $current
+  set label = "$current"
   .include frame_read.inc
 end
 .endc

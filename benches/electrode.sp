@@ -2,9 +2,12 @@ Elbion front end electrode potential at 20 pA and 600 nA, reset held
 
 .param vset=0.7
 .param ifar=20p
+.param step=0
 
 * SUPPLIES
-vdda vdda 0 {vdd}
+* A step in the mean supply, reported apart from the ripple row as the electrode's supply rejection
+vdda vdda_dc 0 {vdd}
+vstep vdda vdda_dc pwl(0 0 100n 0 100.1n {step})
 vddd vddd 0 {vddd}
 
 * BIAS AND REFERENCES
@@ -54,6 +57,22 @@ let offset_mv = $offset
 let gate_20p_v = $gate_20p
 let gate_600n_v = v(xfe.gate)
 print shift_mv offset_mv gate_20p_v gate_600n_v
+
+* SUPPLY STEP
+* A 10 mV step of VDDA at 100 nA moves WE for a while, and the double layer takes the difference from the
+* conveyor. The figure is that current over the span of a 100 nA conversion, as a share of the reading.
+alterparam ifar=100n
+alterparam step=10m
+reset
+save v(we) v(ele)
+tran 2n 2.4u
+let extra = (v(we) - v(ele)) / 50k - 100n
+meas tran extra_a avg extra from=0.15u to=2.35u
+meas tran we_peak_v max v(we) from=0.1u to=2.4u
+meas tran we_start_v find v(we) at=0.09u
+let supply_step_pct = 100 * extra_a / 100n
+let supply_step_we_mv = 1000 * (we_peak_v - we_start_v)
+print supply_step_pct supply_step_we_mv
 .endc
 
 .end

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from tools.reference_table import COMPARATOR_LAG_CLOCKS
+
 CALIBRATION_A = 300e-9
 CONVERT_CURRENTS = {"100n": 100e-9, "600n": 600e-9, "30n": 30e-9}
 INJECTOR_LSB_A = 40e-9
@@ -52,17 +54,17 @@ def count_of(figures, label):
     return count
 
 
-def gain(calibration_count, current=CALIBRATION_A):
-    """G of I = G / (COUNT - 0.5), from one frame at a known current."""
-    return current * (calibration_count - 0.5)
+def gain(calibration_count, current=CALIBRATION_A, lag=COMPARATOR_LAG_CLOCKS):
+    """G of I = G / (COUNT - 0.5 - L), from one frame at a known current."""
+    return current * (calibration_count - 0.5 - lag)
 
 
-def reading(count, gain_value):
-    return gain_value / (count - 0.5)
+def reading(count, gain_value, lag=COMPARATOR_LAG_CLOCKS):
+    return gain_value / (count - 0.5 - lag)
 
 
-def error_pct(count, gain_value, current):
-    return 100 * (reading(count, gain_value) / current - 1)
+def error_pct(count, gain_value, current, lag=COMPARATOR_LAG_CLOCKS):
+    return 100 * (reading(count, gain_value, lag) / current - 1)
 
 
 def worst(errors):
@@ -94,7 +96,15 @@ def convert(text):
 def ripple(text):
     figures = read_figures(text)
     quiet, noisy = count_of(figures, "quiet"), count_of(figures, "ripple")
-    return {"shift_pct": 100 * ((quiet - 0.5) / (noisy - 0.5) - 1)}
+    shift = 100 * ((quiet - 0.5 - COMPARATOR_LAG_CLOCKS) / (noisy - 0.5 - COMPARATOR_LAG_CLOCKS) - 1)
+    return {"shift_pct": shift, "cpu_s_per_us": cpu_per_us(text, figures)}
+
+
+def demo(text):
+    figures = read_figures(text)
+    calibration = gain(count_of(figures, "300n"))
+    return {"reading_600n_na": 1e9 * reading(count_of(figures, "600n"), calibration),
+            "err_600n_pct": error_pct(count_of(figures, "600n"), calibration, 600e-9)}
 
 
 def testmode(text):
@@ -103,11 +113,11 @@ def testmode(text):
     errors = {code: error_pct(count_of(figures, f"code{code}"), calibration, code * INJECTOR_LSB_A) for code in TEST_CODES}
     low, high = worst(errors.values())
     result = {f"err_code{code}_pct": value for code, value in errors.items()}
-    result |= {"err_min_pct": low, "err_max_pct": high}
+    result |= {"err_min_pct": low, "err_max_pct": high, "cpu_s_per_us": cpu_per_us(text, figures)}
     return result
 
 
-KINDS = {"convert": convert, "ripple": ripple, "testmode": testmode}
+KINDS = {"convert": convert, "ripple": ripple, "testmode": testmode, "demo": demo}
 
 
 def main(argv=None):

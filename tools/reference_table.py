@@ -13,6 +13,9 @@ LAST_SAMPLE = 79_000
 HOLD_LEAD = 100
 SYNC_LATENCY = 2
 
+# Mean clocks by which a ramp crossing is decided after VINT meets VREF, from the comparator bench
+COMPARATOR_LAG_CLOCKS = 2.5
+
 # DAC levels
 V0 = 1.000
 CODES = 255

@@ -1,0 +1,13 @@
+Elbion first conversion: 300 nA calibration, then 600 nA
+.param vset=0.7 ifar=300n rsol=50k ripple=0 test=0 tcode=0
+.include ../cells/elb_top.spice
+.include common_channel.inc
+
+.control
+foreach current 300n 600n
+  alterparam ifar = $current
+  set label = "$current"
+  .include frame_read.inc
+end
+.endc
+.end

@@ -19,8 +19,36 @@ The first whole-channel run cost 240 s of CPU for each microsecond of circuit ti
 - reltol 1e-4 gave 8,400 time points, the default 1e-3 gave 4,500. A mismatch sample with the default stopped once with a time step too small near a latch decision, so the decks keep 1e-4.
 - XSPICE lowers trtol to 1 whenever a digital bridge is present. Setting `xtrtol=7` restores the usual value and cut the time points by another third.
 - KLU took more time points and gave no gain. Trapezoidal integration gave the same cost.
-- After those changes a time point still costs about 13 ms. The circuit holds about 580 PSP transistors (3,725 equations), and loading them is 85% of the run, at 3.7 Newton iterations for each time point and 50 to 65 time points for each 100 MHz clock cycle. Most of the transistors are in the 19 level shifters, their standard-cell drivers and the DAC, which switch rarely but are evaluated at every point.
-The convert bench prints `cpu_s_per_us`, which stays far above 30 s (see the README). We kept every block on transistors and accepted the longer run: a corner's conversion deck takes about 25 minutes and the test-mode deck about 35, run in parallel by signoff.
+
+After those changes a time point still cost about 13 ms, and loading the compiled devices was 85% of the run. We then measured, on a 0.5 us window at 300 nA with seven runs sharing the machine, what each group of devices costs, by replacing it with controlled sources in a copy of the deck (a measurement only):
+
+| change to the 0.5 us window | CPU s | time points |
+|---|---|---|
+| first cut (582 devices) | 142 | 7,380 |
+| abstol 1e-10, chgtol 1e-13 | 82 | 3,456 |
+| and the 17 driver cells taken out | 77 | 3,460 |
+| and the 17 level shifters replaced | 36 | 3,445 |
+| and the five muxes replaced | 27 | 3,449 |
+| tolerances alone, DAC replaced | 64 | 3,456 |
+
+A shifter transistor cost about three times the average device, so the shifters were half of the run. A sine clock with no breakpoints stopped with a time step too small at 112 ns, because the breakpoints at the clock corners let the integration restart over each edge.
+
+We therefore took out every device that does nothing in a conversion, with every block still on transistors:
+- The driver pair behind each controller output (a buffer and an inverter) is a bridge with the cells' 100 ps edges and 1 kOhm of drive, so the level shifter takes both phases and needs no inverter of its own.
+- The DAC shifts its own code bits with a cross-coupled switch driver per bit (4 devices), which replaces 12 shifters and the DAC's 24 complement inverters.
+- The injector takes its enable complement from its shifter.
+- The TEST and TCODE pass-through is an a21oi and an inverter per bit in place of a mux.
+
+The channel went from 582 to 376 devices (MOS from 386 thick-oxide and 172 core devices to 274 and 78). The same 300 nA window then cost 129 s with the default tolerances, against 253 s before.
+
+## Tolerances of the whole-channel decks
+The whole-channel decks (benches/common_channel.inc) add `abstol=1e-10 chgtol=1e-13`. Benches of pA and fA figures (electrode, injector, loop) never include that file. We ran the same 300, 100 and 600 nA frames at tt with and without the two options (schematic, signoff sim, about nine runs sharing the 8 cores). Both gave counts of 72, 206 and 38. The frames cost 142.6 s of CPU a microsecond with the defaults and 75.3 s with the options. The fast corner's 100 nA frame, which had stopped at 1.8325 us, now runs through.
+
+## Operating points of the DAC switch drivers
+With the cross-coupled switch drivers, the DAC bench's operating point for code 161 came back at 1.346 V instead of 1.584 V, after gmin and source stepping had both failed. Plain Newton from the previous code, where six drivers flip at once, loses the latches. The linearity loop now sets `option noopiter`, which starts every operating point with gmin stepping, and all 256 codes converge.
+
+## Controller inputs between runs of one deck
+In the test-mode deck the code 4 frame, run after code 3, never ended, because the injector was off. The co-simulated controller starts every run from zero, but it hears only the inputs that differ from the end of the previous transient, so a TEST or TCODE bit that stays high from one run to the next reads 0 inside the controller and its injector registers load 0 at the first clock after the reset. An operating point alone between the runs does not clear this; a 20 ps transient with TEST and TCODE low does, and now comes before each code.
 
 ## Reset pedestal with a half-size dummy
 An exactly half-size dummy left +0.56 mV of pedestal on VINT at release, outside the 0.5 mV budget, because the overlap feedthrough of the RSTB edge is not balanced by W/2. A 0.55 um dummy against the 1 um switch gave -0.17 to -0.01 mV over the three corners, with ideal 100 ps edges on RST and RSTB.
@@ -29,7 +57,7 @@ An exactly half-size dummy left +0.56 mV of pedestal on VINT at release, outside
 The first OTA reached only 1.1 MHz of GBW, because a 2.4 pF Miller capacitor sat on a 25 uS input pair. With 2.0 pF the GBW is 1.31 to 1.36 MHz at every corner, and the 60 nA margin at tt rose from 61.6 to 64.0 degrees.
 
 ## Integrator capacitance
-M1 (40 um wide) and the reset devices add about 19 fF to VINT, not a few fF, and the comparator input adds about 8 fF. The MIM went from the planned 180 fF to 174 fF. A whole-channel run at 100 nA showed about 191 fF in total before that change.
+M1 (40 um wide) and the reset devices add about 19 fF to VINT, not a few fF, and the comparator input adds about 8 fF. The MIM went from the planned 180 fF to 10.7 um square, which is 172 fF. The counts of the tt conversions imply about 201 fF in total on VINT.
 
 ## DAC settling and narrow-width effect
 The DAC first settled in 1.4 us, because its cascode gate was fed through 200 kOhm from the IB diode and every code step kicked it. A separate 0.24 uA branch with 4 pF to VDDA brought settling to 206 ns. The sources first had finger widths from 0.5 to 8.6 um, and the narrow-width effect gave -0.54 LSB of DNL at every 16-code boundary. Every source is now built from 0.5 um fingers. The injector mirror read +3.6% high for the same reason (5 um against 1.6 um fingers) and now uses 0.8 um fingers on both sides.
@@ -41,7 +69,7 @@ A plain NMOS pair large enough for 2 mV of offset sigma loaded INN with about 60
 The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. With the final front end, the CI run at tt read 30 nA 6.00% high, just outside the specification's 6%, 100 nA 4.4% high and 600 nA 4.7% low. At 300 nA the comparator flipped three clock edges after VINT crossed VREF, where the controller had assumed one. More follower and preamplifier current would shorten the lag, but the comparator already uses its 20 uA. The controller now takes two clocks of comparator lag off COUNT (`COMPARATOR_LAG`, from the reference table generator, so the model will use the same constant). The constant changes no analog waveform, and the same run's counts then give +3.4% at 30 nA, +2.5% at 100 nA and -2.1% at 600 nA at tt.
 
 ## Supply ripple moves the electrode
-The first ripple run read 100 nA 11.5% high with 20 mV of square ripple on VDDA. VINT fell 16% faster while the electrode potential rose by 0.8 mV, which drives 16 nA through the 50 kOhm of the Randles cell into its double layer. An RC filter on the OTA supply (10 kOhm, 10 pF) changed nothing, so the rectification is not in the OTA supply path. The cause is still open, and the ripple row stands in signoff/pending.
+The first ripple run read 100 nA 11.5% high with 20 mV of square ripple on VDDA. VINT fell 16% faster while the electrode potential rose by 0.8 mV, which drives 16 nA through the 50 kOhm of the Randles cell into its double layer. The bench took its operating point at VDDA less 10 mV and then raised the mean supply by 10 mV, so the reading measured a supply step. The ripple is now centred on the supply of the operating point. The electrode bench reports the step apart: a 10 mV step at 100 nA moves WE by 0.93 mV and the reading by +8.0% (tt, schematic).
 
 ## Comparator clock gate stopped the transient
 The first full run at the corners stopped six whole-channel transients with "Timestep too small" on the middle node of the comparator's clock NAND (`gate_mid`): four at 62.5 ns, the first clock edge after EN rises, at the fast corner, and two in a mismatch sample at tt. Each stopped run voids every figure of its deck. The EN device sat at the foot of the stack and CLK above it. With CLK at the foot and EN on top, the failing fast-corner run passed the same edge. The stack now has CLK at the foot.
