@@ -160,6 +160,7 @@ end
 
 setplot $keep
 let v0 = vcode[0]
+let vtop = vcode[255]
 let lsb = (vcode[255] - vcode[0]) / 255
 let k = vector(256)
 let inl = (vcode - v0 - k * lsb) / lsb
@@ -174,6 +175,7 @@ let lsb_mv = lsb * 1e3
 set lsbv = "$&lsb"
 echo "v0_v = $&v0"
 echo "lsb_mv = $&lsb_mv"
+echo "top_v = $&vtop"
 echo "inl_lsb = $&inl_max"
 echo "dnl_lsb = $&dnl_max"
 echo "vrref_v = $&vrref"

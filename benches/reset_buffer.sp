@@ -12,6 +12,7 @@ RINJ vdda ib_inj 1meg
 
 * REFERENCE
 * VRREF comes from the DAC's own resistor pair. The AC source sits in series with the buffer's input only.
+* The input pair loads the 1 MOhm of VRREF, so the loop is taken against the voltage at the gate.
 XDAC 0 0 0 0 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vdac vrref ib_dac vdda 0 elb_dac
 VDDD vddd 0 {vddd}
 VAC vin vrref dc 0 ac 1
@@ -32,11 +33,16 @@ CCMP vint 0 20f
 IDIS vint 0 pulse(0 600n 1.01u 1n 1n 366n 100u)
 
 .control
-save vrst vbufsup#branch
+* Plain Newton lost the DAC's switch-driver latches in a slow mismatch sample, and the operating point fell back
+* to a transient one with VRREF at 2.8 V. Every operating point therefore starts with gmin stepping.
+option noopiter
+save vrst vrref vbufsup#branch
 op
 let vset = v(vrst)
 set vset = "$&vset"
 echo "vrst_v = $vset"
+let offset = (v(vrst) - v(vrref)) * 1e3
+echo "offset_mv = $&offset"
 let isup = i(vbufsup) * 1e6
 echo "supply_ua = $&isup"
 
@@ -46,8 +52,10 @@ let rout = ($vset - v(vrst)) / 1u / 1e3
 echo "rout_kohm = $&rout"
 alter itest dc = 0
 
+save vrst vin
 ac dec 20 100 1g
-wrdata loop.txt v(vrst)
+let closed = v(vrst) / v(vin)
+wrdata loop.txt closed
 
 save vrst vint
 tran 2n 22u

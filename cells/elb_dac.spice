@@ -14,9 +14,10 @@ XPCB VCAS VCAS VDDA VDDA sg13_hv_pmos w=0.6u l=10u              ; narrow diode, 
 XCCAS VCAS VDDA cap_cmim w=51.6u l=51.6u                        ; 4 pF holds VCAS during code steps
 
 * OFFSET SOURCE
-* 275.68 units set V0 / LSB = 1.000 V / 3.627 mV, so the fingers are 0.1% narrower than the others.
-XMOFF NOFF IB VDDA VDDA sg13_hv_pmos w=137.84u l=20u ng=276      ; 275.68 units
-XCOFF VDAC VCAS NOFF VDDA sg13_hv_pmos w=137.84u l=2u ng=276     ; cascode, always steered to VDAC
+* 265.6 units set V0 / LSB = 1.000 V / 3.765 mV. The 264 fingers are 0.8% wider than a unit, and the
+* narrow-width effect takes 0.2% of that back, so the width was found by simulation and not by ratio.
+XMOFF NOFF IB VDDA VDDA sg13_hv_pmos w=133.02u l=20u ng=264      ; 265.6 units
+XCOFF VDAC VCAS NOFF VDDA sg13_hv_pmos w=133.02u l=2u ng=264     ; cascode, always steered to VDAC
 
 * THERMOMETER SOURCES
 XMT1 NT1 IB VDDA VDDA sg13_hv_pmos w=16u l=20u ng=32            ; 32 units
@@ -128,21 +129,21 @@ XSV0 VSS HD0 XD0 VDDA sg13_hv_pmos w=0.5u l=0.4u                   ; dump switch
 * LOAD
 * Four units in parallel make the load and two in series make VRREF, so VRREF / V0 = 2 rests on matching.
 * Each unit is two halves, which keeps every piece inside the model's voltage range at full scale.
-XRL1A VDAC NL1 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
-XRL1B NL1 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
-XRL2A VDAC NL2 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
-XRL2B NL2 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
-XRL3A VDAC NL3 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
-XRL3B NL3 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
-XRL4A VDAC NL4 VSS rppd w=0.5u l=485.3u                             ; half unit, about 247 kOhm
-XRL4B NL4 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
+XRL1A VDAC NL1 VSS rppd w=0.5u l=503.85u                           ; half unit, about 256 kOhm
+XRL1B NL1 VSS VSS rppd w=0.5u l=503.85u                            ; half unit
+XRL2A VDAC NL2 VSS rppd w=0.5u l=503.85u                           ; half unit, about 256 kOhm
+XRL2B NL2 VSS VSS rppd w=0.5u l=503.85u                            ; half unit
+XRL3A VDAC NL3 VSS rppd w=0.5u l=503.85u                           ; half unit, about 256 kOhm
+XRL3B NL3 VSS VSS rppd w=0.5u l=503.85u                            ; half unit
+XRL4A VDAC NL4 VSS rppd w=0.5u l=503.85u                           ; half unit, about 256 kOhm
+XRL4B NL4 VSS VSS rppd w=0.5u l=503.85u                            ; half unit
 
 * VRREF COPY
-XMREP NREP IB VDDA VDDA sg13_hv_pmos w=34.46u l=20u ng=69        ; a quarter of XMOFF
-XCREP VRREF VCAS NREP VDDA sg13_hv_pmos w=34.46u l=2u ng=69      ; cascode
-XRR1A VRREF NR1 VSS rppd w=0.5u l=485.3u                            ; half unit
-XRR1B NR1 NR2 VSS rppd w=0.5u l=485.3u                              ; half unit
-XRR2A NR2 NR3 VSS rppd w=0.5u l=485.3u                              ; half unit
-XRR2B NR3 VSS VSS rppd w=0.5u l=485.3u                              ; half unit
+XMREP NREP IB VDDA VDDA sg13_hv_pmos w=33.255u l=20u ng=66       ; a quarter of XMOFF, same fingers
+XCREP VRREF VCAS NREP VDDA sg13_hv_pmos w=33.255u l=2u ng=66      ; cascode
+XRR1A VRREF NR1 VSS rppd w=0.5u l=503.85u                          ; half unit
+XRR1B NR1 NR2 VSS rppd w=0.5u l=503.85u                            ; half unit
+XRR2A NR2 NR3 VSS rppd w=0.5u l=503.85u                            ; half unit
+XRR2B NR3 VSS VSS rppd w=0.5u l=503.85u                            ; half unit
 
 .ends elb_dac

@@ -6,20 +6,23 @@ XMPM NBIAS IB VDDA VDDA sg13_hv_pmos w=4u l=4u         ; 1:1 copy for the NMOS r
 XMNB NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u        ; NMOS reference, 1 uA
 
 * INPUT STAGE
+* The offset moves the window at the top of the reference directly, so the pair is 768 um2 a side and the
+* mirror is long and weak. The mirror no longer matches the density of XMP6, which leaves about 0.4 mV of
+* systematic offset from the unequal drain voltages.
 XMNT TAIL NBIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=2    ; 2 uA tail
-XMN1 NMIR VOUT TAIL VSS sg13_hv_nmos w=16u l=2u ng=2   ; weak inversion for gm, 32 um2 for offset
-XMN2 OUT1 VIN TAIL VSS sg13_hv_nmos w=16u l=2u ng=2    ; pair of XMN1
-XMP3 NMIR NMIR VDDA VDDA sg13_hv_pmos w=16u l=2u ng=2  ; mirror load, same density as XMP6
-XMP4 OUT1 NMIR VDDA VDDA sg13_hv_pmos w=16u l=2u ng=2  ; pair of XMP3
+XMN1 NMIR VOUT TAIL VSS sg13_hv_nmos w=96u l=8u ng=12  ; 768 um2 for 0.36 mV of sigma, still in weak inversion
+XMN2 OUT1 VIN TAIL VSS sg13_hv_nmos w=96u l=8u ng=12   ; pair of XMN1
+XMP3 NMIR NMIR VDDA VDDA sg13_hv_pmos w=8u l=16u       ; low gm against the pair's keeps its offset share small
+XMP4 OUT1 NMIR VDDA VDDA sg13_hv_pmos w=8u l=16u       ; pair of XMP3
 
 * OUTPUT STAGE
 * The PMOS sources the integrator recharge, and the Miller capacitor raises its drive during the dip.
-XMP6 VOUT OUT1 VDDA VDDA sg13_hv_pmos w=48u l=2u ng=6  ; 3x XMP3, 3 uA in weak inversion
+XMP6 VOUT OUT1 VDDA VDDA sg13_hv_pmos w=48u l=2u ng=6  ; short and wide for gm, 3 uA set by XMN7
 XMN7 VOUT NBIAS VSS VSS sg13_hv_nmos w=6u l=4u ng=3    ; 3x XMNB, 3 uA sink
 
 * COMPENSATION
-XRZ OUT1 NZERO VSS rhigh w=0.5u l=12.3u                ; about 40 kOhm, zero moved into the left half plane
-XCC NZERO VOUT cap_cmim w=36.4u l=36.4u                ; 2 pF Miller capacitor
+XRZ OUT1 NZERO VSS rhigh w=0.5u l=20u                  ; about 65 kOhm, zero below crossover for the slow mirror pole
+XCC NZERO VOUT cap_cmim w=51.6u l=51.6u                ; 4 pF keeps crossover near 1 MHz with the large pair
 XCDEC VOUT VSS cap_cmim w=36.4u l=36.4u                ; 2 pF decoupling takes the recharge charge
 
 .ends elb_reset_buffer

@@ -51,3 +51,21 @@ After the stack change, the tt conversion at 600 nA still stopped with "Timestep
 
 ## Time step too small at a decision edge
 With both changes above, whole-channel runs still stop at the clock edge where the comparator decides a slow crossing (fast corner 100 nA at 1.8325 us, tt test codes, the rippled tt run), now on the VDDA source branch. Raising the transient iteration limit (itl4 = 100) left the fast-corner run stopping at the same edge, and feeding VDDA through 1 Ohm with 1 nF moved the trouble to a bridge output at that edge. The latch near balance is the likely cause, and the fix is still open. Every stopped run voids its deck, so the rows of those decks stand in signoff/pending.
+
+## DAC levels for the extended reference
+The reference table now needs V0 = 1.000 V and LSB = 3.765 mV at typical, so that code 255 is 1.960 V. We made the rppd units longer (503.85 um) for the LSB and set the offset source to 265.6 units. The offset source and its quarter-size copy for VRREF share one finger width (264 and 66 fingers of 0.504 um), so VRREF / V0 = 2 still rests on matching. The fingers are 0.8% wider than the 0.5 um unit, but the narrow-width effect takes about 0.2% back, so the width was set by simulation rather than by ratio. The DAC bench gives V0 = 0.99994 V, LSB = 3.7648 mV and 1.95996 V at code 255 at tt, and 1.0949 V to 2.1463 V at slow.
+
+## Reset buffer offset
+In a DC deck of the buffer alone at tt, the 32 um2 input pair gave 2.2 mV of offset sigma over 20 mismatch samples, because the PMOS mirror added to the pair's 1.75 mV. The pair is now 768 um2 a side and the mirror is 8/16 um, which gives 0.41 mV (10 samples at tt). Two things followed from the larger devices:
+- The long mirror puts a pole near 2 MHz, and the margin at fast fell to 43 degrees. A 4 pF Miller capacitor and a 65 kOhm zero resistor brought it back to 65 degrees at fast.
+- The pair's gate loads the 1 MOhm of VRREF, so the AC source in series with the input no longer set the gate voltage. The bench showed 86 degrees where the loop had 46. The loop is now taken as VRST over the voltage at the gate.
+The mirror no longer has the density of the output PMOS, so unequal drain voltages leave 0.27 to 0.34 mV of systematic offset over the corners.
+
+In one slow-corner mismatch sample the buffer's bench reported 7.2 mV of offset and 626 kOhm. Its operating point had failed every stepping method and fallen back to a transient one, with the DAC's switch-driver latches lost and VRREF at 2.8 V. The bench now starts every operating point with gmin stepping (`option noopiter`), as the DAC bench does, and the same sample gives 0.60 mV.
+
+## Reference steps across the table
+The reference bench starts the controller 260 clocks before a chosen step, from the bench's own build of the co-simulation wrapper (build/elb_cosim_preset.so), which writes the frame state when RST_N rises. ngspice takes a -W argument of `vlnggen` as its own option, so the build tells Verilator about the second driver of those registers with a configuration file (benches/elb_cosim_preset.vlt).
+
+The held level before each step is 0.06 to 0.32 LSB low, worst at fast. The controller applies code k on the same clock edge that asserts the hold, and the DAC's switch drivers act about 0.5 ns before the level shifter opens the sample-and-hold. The code change pulls VDAC down by about 9 mV (245 to 246 at tt) for the first nanoseconds, through the edges on the switch gates and while the cascode node of the newly switched source charges from VDAC. Note that the falling input also kicks its driver node about 0.6 V below VSS through the pull-down's overlap capacitance. A copy of the controller that applied the code one clock after the hold gave -0.08 LSB at fast and -0.05 LSB at tt for the same step.
+
+The switch's turn-on kick carries VREF past the midpoint of the step within a nanosecond, before it falls back and settles through the DAC load. The bench therefore takes the step time at the last crossing of V0 + (k - 0.5) x LSB, which comes 0.1 to 7.6 clocks after the edge of n_k.
