@@ -3,6 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CONTROLLER := build/elb_cosim.so
 PRESET := build/elb_cosim_preset.so
+LATE := build/elb_cosim_late.so
 RTL := rtl/elb_table_pkg.sv rtl/elb_controller.sv
 
 DEMO_LOG := build/signoff/demo.sim.demo/spec/demo/tt/run.log
@@ -26,7 +27,7 @@ demo: build
 convert: build
 	signoff sim signoff/elbion.toml convert --corner tt
 
-build: $(CONTROLLER) $(PRESET)
+build: $(CONTROLLER) $(PRESET) $(LATE)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md.
 crossings: build
@@ -44,6 +45,12 @@ $(PRESET): $(RTL) benches/elb_cosim_preset.vlt benches/elb_cosim_preset.v
 	rm -rf $@ build/elb_cosim_preset_obj_dir && mkdir -p build
 	cd build && ngspice vlnggen ../benches/elb_cosim_preset.vlt $(addprefix ../,$(RTL)) ../benches/elb_cosim_preset.v > vlnggen_preset.log 2>&1
 	test -f $@ || { cat build/vlnggen_preset.log; exit 1; }
+
+# The late-frame bench's build, which starts the frame before the step that TCODE selects.
+$(LATE): $(RTL) benches/elb_cosim_preset.vlt benches/elb_cosim_late.v
+	rm -rf $@ build/elb_cosim_late_obj_dir && mkdir -p build
+	cd build && ngspice vlnggen ../benches/elb_cosim_preset.vlt $(addprefix ../,$(RTL)) ../benches/elb_cosim_late.v > vlnggen_late.log 2>&1
+	test -f $@ || { cat build/vlnggen_late.log; exit 1; }
 
 rtl/elb_table_pkg.sv: tools/reference_table.py
 	$(PYTHON) -m tools.reference_table $@

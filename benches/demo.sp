@@ -2,6 +2,7 @@ Elbion first conversion: 300 nA calibration, then 600 nA
 .param vset=0.7 ifar=300n rsol=50k ripple=0 test=0 tcode=0
 .include ../cells/elb_top.spice
 .include common_channel.inc
+.model elb_ctl d_cosim simulation="$ROOT/build/elb_cosim.so" delay=10p
 
 .control
 foreach current 300n 600n

@@ -2,6 +2,7 @@ Elbion analog supply power while converting 100 nA with the comparator clocked
 .param vset=0.7 ifar=100n rsol=50k ripple=0 test=0 tcode=0
 .include ../cells/elb_top.spice
 .include common_channel.inc
+.model elb_ctl d_cosim simulation="$ROOT/build/elb_cosim.so" delay=10p
 .save v(vdda) i(vsupply)
 
 .control

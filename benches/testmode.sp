@@ -2,6 +2,7 @@ Elbion test mode: 300 nA calibration, then injector codes 3 to 15 with the elect
 .param vset=0.4 ifar=300n rsol=50k ripple=0 test=0 tcode=0
 .include ../cells/elb_top.spice
 .include common_channel.inc
+.model elb_ctl d_cosim simulation="$ROOT/build/elb_cosim.so" delay=10p
 
 .control
 set label = cal

@@ -21,8 +21,8 @@ cw_rst rst VSS 5f
 cw_rstb rstb VSS 5f
 
 * CONTROLLER
-* The controller is the RTL built by Verilator, behind one input and one output vector.
-.model elb_ctl d_cosim simulation="$ROOT/build/elb_cosim.so" delay=10p
+* The controller is the RTL built by Verilator, behind one input and one output vector. The testbench gives the
+* d_cosim model elb_ctl, so a bench can run its own build of the wrapper.
 .model elb_to_logic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=10p fall_delay=10p
 .model elb_from_logic dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
 .model elb_invert d_inverter rise_delay=10p fall_delay=10p

@@ -87,11 +87,10 @@ module elb_controller
         n <= n + 17'd1;
       end
 
+      // The hold comes one clock before the code, so the DAC's switching glitch never reaches the held level.
       if (measuring && !finish && code != 8'd255) begin
-        if (n + 17'd1 == next_step - 17'(LEAD)) begin
-          code <= code + 8'd1;
-          hold_q <= 1'b1;
-        end
+        if (n + 17'd1 == next_step - 17'(LEAD + 1)) hold_q <= 1'b1;
+        if (n + 17'd1 == next_step - 17'(LEAD)) code <= code + 8'd1;
       end
       if (measuring && !finish && hold_q && n + 17'd1 == step_at(code)) hold_q <= 1'b0;
 

@@ -94,6 +94,6 @@ In one slow-corner mismatch sample the buffer's bench reported 7.2 mV of offset 
 ## Reference steps across the table
 The reference bench starts the controller 260 clocks before a chosen step, from the bench's own build of the co-simulation wrapper (build/elb_cosim_preset.so), which writes the frame state when RST_N rises. ngspice takes a -W argument of `vlnggen` as its own option, so the build tells Verilator about the second driver of those registers with a configuration file (benches/elb_cosim_preset.vlt).
 
-The held level before each step is 0.06 to 0.32 LSB low, worst at fast. The controller applies code k on the same clock edge that asserts the hold, and the DAC's switch drivers act about 0.5 ns before the level shifter opens the sample-and-hold. The code change pulls VDAC down by about 9 mV (245 to 246 at tt) for the first nanoseconds, through the edges on the switch gates and while the cascode node of the newly switched source charges from VDAC. Note that the falling input also kicks its driver node about 0.6 V below VSS through the pull-down's overlap capacitance. A copy of the controller that applied the code one clock after the hold gave -0.08 LSB at fast and -0.05 LSB at tt for the same step.
+The held level before each step is 0.06 to 0.32 LSB low, worst at fast. The controller applies code k on the same clock edge that asserts the hold, and the DAC's switch drivers act about 0.5 ns before the level shifter opens the sample-and-hold. The code change pulls VDAC down by about 9 mV (245 to 246 at tt) for the first nanoseconds, through the edges on the switch gates and while the cascode node of the newly switched source charges from VDAC. Note that the falling input also kicks its driver node about 0.6 V below VSS through the pull-down's overlap capacitance. A copy of the controller that applied the code one clock after the hold gave -0.08 LSB at fast and -0.05 LSB at tt for the same step, so the controller now asserts the hold one clock before it changes the code.
 
 The switch's turn-on kick carries VREF past the midpoint of the step within a nanosecond, before it falls back and settles through the DAC load. The bench therefore takes the step time at the last crossing of V0 + (k - 0.5) x LSB, which comes 0.1 to 7.6 clocks after the edge of n_k.
