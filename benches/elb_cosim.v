@@ -5,10 +5,20 @@ module elb_cosim (
     output wire [19:0] pins_out_a,  // cmp_en integrate hold dac_bin[4:0] dac_therm[6:0] inj_en inj_code[3:0]
     output wire [19:0] pins_out_b   // count[16:0] over under valid
 );
+  // The ngspice shim keeps the last outputs of a run in static storage, which outlives the model at a reset,
+  // so an output that ends one run high and starts the next high is never sent. Every output therefore stays
+  // low until the first clock edge, as it is at the operating point.
+  logic        started;
+  logic [19:0] out_a, out_b;
+
+  always @(posedge pins_in[7]) started <= 1'b1;
+  assign pins_out_a = started ? out_a : '0;
+  assign pins_out_b = started ? out_b : '0;
+
   // The library reads each bit with a 32-bit shift, so a wider vector aliases its upper bits.
   elb_controller core (
       .clk(pins_in[7]), .rst_n(pins_in[6]), .cmp(pins_in[5]), .test(pins_in[4]), .tcode(pins_in[3:0]),
-      .cmp_en(pins_out_a[19]), .integrate(pins_out_a[18]), .hold(pins_out_a[17]), .dac_bin(pins_out_a[16:12]),
-      .dac_therm(pins_out_a[11:5]), .inj_en(pins_out_a[4]), .inj_code(pins_out_a[3:0]),
-      .count(pins_out_b[19:3]), .over(pins_out_b[2]), .under(pins_out_b[1]), .valid(pins_out_b[0]));
+      .cmp_en(out_a[19]), .integrate(out_a[18]), .hold(out_a[17]), .dac_bin(out_a[16:12]),
+      .dac_therm(out_a[11:5]), .inj_en(out_a[4]), .inj_code(out_a[3:0]),
+      .count(out_b[19:3]), .over(out_b[2]), .under(out_b[1]), .valid(out_b[0]));
 endmodule

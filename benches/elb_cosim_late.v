@@ -1,4 +1,4 @@
-// Controller for the late-frame bench, started 260 clocks ahead of a table step that TCODE selects.
+// Controller for the late-frame bench, moved on to 260 clocks ahead of a table step that TCODE selects.
 `timescale 1ns / 1ps
 module elb_cosim_late
   import elb_table_pkg::*;
@@ -24,24 +24,36 @@ module elb_cosim_late
   end
   assign preset_n = step_at(start) - 17'(AHEAD);
 
+  // The ngspice shim keeps the last outputs of a run in static storage, which outlives the model at a reset,
+  // so an output that ends one run high and starts the next high is never sent. Every output therefore stays
+  // low until the first clock edge, as it is at the operating point.
+  logic        started;
+  logic [19:0] out_a, out_b;
+
+  always @(posedge pins_in[7]) started <= 1'b1;
+  assign pins_out_a = started ? out_a : '0;
+  assign pins_out_b = started ? out_b : '0;
+
   // The library reads each bit with a 32-bit shift, so a wider vector aliases its upper bits.
   elb_controller core (
       .clk(pins_in[7]), .rst_n(pins_in[6]), .cmp(pins_in[5]), .test(pins_in[4]), .tcode(pins_in[3:0]),
-      .cmp_en(pins_out_a[19]), .integrate(pins_out_a[18]), .hold(pins_out_a[17]), .dac_bin(pins_out_a[16:12]),
-      .dac_therm(pins_out_a[11:5]), .inj_en(pins_out_a[4]), .inj_code(pins_out_a[3:0]),
-      .count(pins_out_b[19:3]), .over(pins_out_b[2]), .under(pins_out_b[1]), .valid(pins_out_b[0]));
+      .cmp_en(out_a[19]), .integrate(out_a[18]), .hold(out_a[17]), .dac_bin(out_a[16:12]),
+      .dac_therm(out_a[11:5]), .inj_en(out_a[4]), .inj_code(out_a[3:0]),
+      .count(out_b[19:3]), .over(out_b[2]), .under(out_b[1]), .valid(out_b[0]));
 
   // PRESET
-  // The frame state is written when RST_N rises, an edge on which the controller's own registers do not move.
-  always @(posedge pins_in[6]) begin
-    if (start != 8'd0) begin
-      core.tick        <= preset_n + 17'(RELEASE + 1);
-      core.n           <= preset_n;
-      core.code        <= start - 8'd1;
-      core.measuring   <= 1'b1;
-      core.integrate_q <= 1'b1;
-      core.hold_q      <= 1'b0;
-      core.en_q        <= 1'b1;
+  // The frame starts as usual when RST_N rises. On the falling clock edge after n = 20, before the first counted
+  // sample, the wrapper moves it on to 260 clocks before the step, so the comparator has been clocked for 30
+  // clocks and its output is fresh. The controller's own registers never move on a falling edge but en_low's.
+  logic moved;
+  always @(negedge pins_in[7] or negedge pins_in[6]) begin
+    if (!pins_in[6]) begin
+      moved <= 1'b0;
+    end else if (!moved && start != 8'd0 && core.measuring && core.n == 17'd20) begin
+      core.tick <= preset_n + 17'(RELEASE + 1);
+      core.n    <= preset_n;
+      core.code <= start - 8'd1;
+      moved     <= 1'b1;
     end
   end
 endmodule

@@ -4,21 +4,27 @@ Elbion crossings decided at a reference step late in the frame: code 31 to 32 an
 .include common_channel.inc
 
 * CONTROLLER
-* The bench's own build of the wrapper starts the frame 260 clocks before the step that TCODE selects
-* (1: code 32 at n = 26,876, 2: code 251 at n = 77,160). TEST stays low, so the injector stays off.
+* The bench's own build of the wrapper moves the frame on, at n = 20, to 260 clocks before the step that TCODE
+* selects (1: code 32 at n = 26,876, 2: code 251 at n = 77,160), so the step falls at 2952.5 ns. TEST stays
+* low, so the injector stays off.
 .model elb_ctl d_cosim simulation="$ROOT/build/elb_cosim_late.so" delay=10p
 
 * VINT PRESET
-* Until 20 clocks before the step, 100 kOhm holds VINT half an LSB above VREF, which then holds code k - 1.
+* Until 20 clocks before the step, 1 kOhm holds VINT half an LSB above VREF, which then holds code k - 1. It
+* follows VREF within a fraction of a millivolt while VREF settles from code 0.
 * The DAC's levels scale together over the corners, so the ratio of code k - 0.5 to code k - 1 holds there too.
-epreset preset_src 0 vol='v(xtop.vref) * ratio'
+* VINT rides 50 mV higher while VREF settles from code 0 and both comparator inputs slew, and comes down
+* to its place by 1.9 us, before the hold.
+vlift lift 0 pwl(0 50m 1.5u 50m 1.9u 0)
+epreset preset_src 0 vol='v(xtop.vref) * ratio + v(lift)'
 spreset preset_src xtop.xfe.vint preset_on 0 elb_preset
-vpreset preset_on 0 pwl(0 1 2.4495u 1 2.45u 0)
-.model elb_preset sw vt=0.5 vh=0.1 ron=100k roff=1e15
+vpreset preset_on 0 pwl(0 1 2.7495u 1 2.75u 0)
+.model elb_preset sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 .control
-* The step is the 260th clock edge after RST_N, so COUNT should come a few clocks after its n.
-set worst = 0
+* COUNT should come a few clocks after the step's n.
+set latest = -1e6
+set earliest = 1e6
 foreach run 1 2
   if $run = 1
     alterparam tcode = 1
@@ -34,9 +40,12 @@ foreach run 1 2
   .include frame_read.inc
   let late = count - $step
   echo "late_{$label}_clk = $&late"
-  let highest = 0.5 * ($worst + late + abs($worst - late))
-  set worst = "$&highest"
+  let highest = 0.5 * ($latest + late + abs($latest - late))
+  let lowest = 0.5 * ($earliest + late - abs($earliest - late))
+  set latest = "$&highest"
+  set earliest = "$&lowest"
 end
-echo "late_clk = $worst"
+echo "late_max_clk = $latest"
+echo "late_min_clk = $earliest"
 .endc
 .end

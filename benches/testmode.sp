@@ -9,17 +9,10 @@ set label = cal
 .include frame_read.inc
 
 * CODES WITH THE PIN OPEN
-* The co-simulated controller starts every run from zero and hears only the inputs that differ from the end of
-* the last transient, so TEST and a code held from the previous run would read 0. A 20 ps transient with both
-* low comes first.
 alterparam rsol = 1T
 alterparam ifar = 0
+alterparam test = 1
 foreach code 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam test = 0
-  alterparam tcode = 0
-  reset
-  tran 10p 20p
-  alterparam test = 1
   alterparam tcode = $code
   set label = code$code
   .include frame_read.inc

@@ -47,8 +47,8 @@ The whole-channel decks (benches/common_channel.inc) add `abstol=1e-10 chgtol=1e
 ## Operating points of the DAC switch drivers
 With the cross-coupled switch drivers, the DAC bench's operating point for code 161 came back at 1.346 V instead of 1.584 V, after gmin and source stepping had both failed. Plain Newton from the previous code, where six drivers flip at once, loses the latches. The linearity loop now sets `option noopiter`, which starts every operating point with gmin stepping, and all 256 codes converge.
 
-## Controller inputs between runs of one deck
-In the test-mode deck the code 4 frame, run after code 3, never ended, because the injector was off. The co-simulated controller starts every run from zero, but it hears only the inputs that differ from the end of the previous transient, so a TEST or TCODE bit that stays high from one run to the next reads 0 inside the controller and its injector registers load 0 at the first clock after the reset. An operating point alone between the runs does not clear this; a 20 ps transient with TEST and TCODE low does, and now comes before each code.
+## Controller outputs between runs of one deck
+In the test-mode deck the code 4 frame, run after code 3, never ended, because the injector was off. The shim that ngspice builds around the Verilator model keeps the last output values in static storage, which outlives the model at every reset, and it sends an output only when it differs from that stored value. TEST and TCODE pass straight through the controller under reset, so an injector bit that ended one run high and started the next high was never sent, and the bridge kept the 0 of the operating point. A 20 ps transient with TEST and TCODE low between the runs cleared it, but its operating point failed at the slow corner with the pin open. The co-simulation wrappers (benches/elb_cosim*.v) now hold every output low until the first clock edge, as at the operating point, so each run sends its outputs afresh; code 5 after code 4 then drives the injector as it should.
 
 ## Reset pedestal with a half-size dummy
 An exactly half-size dummy left +0.56 mV of pedestal on VINT at release, outside the 0.5 mV budget, because the overlap feedthrough of the RSTB edge is not balanced by W/2. A 0.55 um dummy against the 1 um switch gave -0.17 to -0.01 mV over the three corners, with ideal 100 ps edges on RST and RSTB.
