@@ -5,7 +5,7 @@ xota VSET WE gate IB_OTA VDDA VSS elb_ota
 xm1 vint gate WE VSS sg13_hv_nmos w=40u l=2u ng=4         ; weak inversion up to 600 nA, long for gm*ro
 
 * INTEGRATOR
-xcint vint VSS cap_cmim w=10.7u l=10.7u                     ; 174 fF, junctions and the comparator make up 200 fF
+xcint vint VSS cap_cmim w=9.73u l=9.73u                     ; 130 fF, the extracted wiring and devices make up 200 fF on VINT
 
 * RESET
 xreset vint RSTB VRST VDDA sg13_hv_pmos w=1u l=0.4u       ; 200 fF back to VRST well within 100 ns
@@ -13,7 +13,11 @@ xdummy vint RST vint VDDA sg13_hv_pmos w=0.55u l=0.4u     ; 10% over half size, 
 
 * DAMPING
 xdampr WE damp VSS rppd w=0.5u l=192u                     ; 100 kOhm
-xdampc damp VSS cap_cmim w=115u l=115u                    ; 20 pF, zero near 80 kHz
+* One MIM device may hold at most 5,625 um2 (MIM.g), so the 20 pF that puts the
+* zero near 80 kHz is split into three equal squares.
+xdampc1 damp VSS cap_cmim w=66.4u l=66.4u                 ; 6.6 pF, a third of 20 pF
+xdampc2 damp VSS cap_cmim w=66.4u l=66.4u                 ; as xdampc1
+xdampc3 damp VSS cap_cmim w=66.4u l=66.4u                 ; as xdampc1
 
 * COMPARATOR
 xcmp VREF vint CLK EN CMP IB_CMP VDDA VDDD VSS elb_comparator
