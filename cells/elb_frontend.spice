@@ -5,7 +5,7 @@ xota VSET WE gate IB_OTA VDDA VSS elb_ota
 xm1 vint gate WE VSS sg13_hv_nmos w=40u l=2u ng=4         ; weak inversion up to 600 nA, long for gm*ro
 
 * INTEGRATOR
-xcint vint VSS cap_cmim w=9.73u l=9.73u                     ; 130 fF, the extracted wiring and devices make up 200 fF on VINT
+xcint vint VSS cap_cmim w=9.745u l=9.745u                     ; 144 fF, the extracted wiring and devices make up 200 fF on VINT
 
 * RESET
 xreset vint RSTB VRST VDDA sg13_hv_pmos w=1u l=0.4u       ; 200 fF back to VRST well within 100 ns

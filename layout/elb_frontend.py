@@ -225,7 +225,7 @@ def check_drawn():
 
 
 class Mos:
-    def __init__(self, device, fingers=None, dummy=None, flip=False, gate_gap=0.5):
+    def __init__(self, device, fingers=None, dummy=None, flip=False, gate_gap=0.5, upside_down=False):
         """A transistor of the schematic, or some of its fingers, or a dummy finger with every terminal on dummy."""
         model = DEVICES[device]["model"]
         self.kind = "p" if "pmos" in model else "n"
@@ -250,29 +250,42 @@ class Mos:
         self.gate_x = self.strips[-1].right + gate_gap
         self.left = -0.1
         self.right = self.gate_x + 0.3
-        self.bottom = -0.62
-        self.top = self.width + 1.24
         self.flip = flip                    # mirrored left to right, gate stub on the left
+        self.upside_down = upside_down      # mirrored top to bottom, gate and drain bars below the channel
+        self.bottom, self.top = sorted((self.turn(-0.62), self.turn(self.width + 1.24)))
+        self.tap = None                     # the tap strip of its group
 
     def mirror(self, value):
         return self.left + self.right - value if self.flip else value
 
+    def turn(self, value):
+        return -value if self.upside_down else value
+
+    def jumper(self, x, y):
+        """Metal1 from the source bar straight onto the group's tap strip, in place of a stub."""
+        strip = self.strips[0]
+        edge = self.tap.bottom + 0.08 if self.upside_down else self.tap.top - 0.08
+        rect("Metal1", x + self.mirror(strip.left), y + self.turn(-0.47), x + self.mirror(strip.right), y + edge)
+
+    def stub_x(self, terminal):
+        return self.x + next(x for name, x, _ in self.stubs() if name == terminal)
+
     def stubs(self):
         """Local (terminal, x, y) of the three stubs."""
         w = self.width
-        return [("s", self.mirror(self.strips[0].center().x), -0.47),
-                ("d", self.mirror(self.strips[1].center().x), w + 0.47),
-                ("g", self.mirror(self.gate_x), w + 1.08)]
+        return [("s", self.mirror(self.strips[0].center().x), self.turn(-0.47)),
+                ("d", self.mirror(self.strips[1].center().x), self.turn(w + 0.47)),
+                ("g", self.mirror(self.gate_x), self.turn(w + 1.08))]
 
     def draw(self, x, y):
-        if self.flip:
-            top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(2, True, snap(x + self.left + self.right), snap(y))))
-        else:
-            place(self.cell, x, y)
+        dx = x + self.left + self.right if self.flip else x
+        rotation, mirrored = {(False, False): (0, False), (True, False): (2, True),
+                              (False, True): (0, True), (True, True): (2, False)}[(self.flip, self.upside_down)]
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(rotation, mirrored, snap(dx), snap(y))))
         w = self.width
 
         def box(name, x1, y1, x2, y2):
-            rect(name, x + self.mirror(x1), y + y1, x + self.mirror(x2), y + y2)
+            rect(name, x + self.mirror(x1), y + self.turn(y1), x + self.mirror(x2), y + self.turn(y2))
 
         sources = self.strips[0::2]
         drains = self.strips[1::2]
@@ -291,7 +304,7 @@ class Mos:
 
 
 class Tap:
-    """A substrate or well tap strip under a row of transistors, with one stub."""
+    """A substrate or well tap strip under a row of transistors, or over it, with one stub."""
 
     def __init__(self, kind, net, length):
         self.kind = kind
@@ -300,14 +313,17 @@ class Tap:
         self.cell = pcell("ntap1" if kind == "n" else "ptap1", w=um(length), l=um(1.0))
         self.left = 0
         self.right = length
-        self.bottom = -1.9
-        self.top = -0.9
+        self.lift(-1.9)
+
+    def lift(self, bottom):
+        self.bottom = bottom
+        self.top = bottom + 1.0
 
     def stubs(self):
-        return [("b", 0.4, -1.4)]
+        return [("b", 0.4, self.bottom + 0.5)]
 
     def draw(self, x, y):
-        place(self.cell, x, y - 1.9)
+        place(self.cell, x, y + self.bottom)
 
 
 # BANDS AND CHANNELS
@@ -343,18 +359,22 @@ class Channel:
 
     def draw(self):
         for track, xs in self.points.items():
-            hwire("Metal3", track.split("/")[0], min(xs) - 0.2, max(xs) + 0.2, self.y[track], self.width[track])
+            middle = (min(xs) + max(xs)) / 2
+            half = max((max(xs) - min(xs)) / 2 + 0.2, 0.3)      # minimum area of a track that only joins a stub to a riser
+            hwire("Metal3", track.split("/")[0], middle - half, middle + half, self.y[track], self.width[track])
 
 
 class Band:
-    def __init__(self, tracks, widths=None):
+    def __init__(self, tracks, widths=None, below=None):
         self.items = []                     # (module, x)
-        self.channel = Channel(tracks)
+        self.below = below                  # a band whose channel this row's stubs drop into
+        self.channel = below.channel if below else Channel(tracks)
         self.widths = widths or {}
         self.wells = []
 
     def add(self, module, x):
         self.items.append((module, x))
+        module.x = x
         return x + module.right
 
     def row(self, modules, x, gap=0.6):
@@ -364,17 +384,39 @@ class Band:
 
     def group(self, modules, x, well=None):
         """Modules side by side from x over their own tap strip, in an n-well tied to well if given."""
-        end = self.row(modules, x + (1.6 if well else 1.0)) + (1.0 if well else 0.4)
-        if well:
-            self.wells.append((well, x, end))
-            self.add(Tap("n", well, end - x - 1.4), x + 0.7)
-        else:
-            self.add(Tap("p", "VSS", end - x), x)
+        end = self.row(modules, x + self.margin(well)[0]) + self.margin(well)[1]
+        tap = self.tap(x, end, well)
+        for module in modules:
+            module.tap = tap
         return end
 
+    @staticmethod
+    def margin(well):
+        """Room before the first and after the last module of a group."""
+        return (1.6, 1.0) if well else (1.0, 0.4)
+
+    def tap(self, x1, x2, well=None):
+        """The tap strip under a group from x1 to x2, and its n-well if it has one."""
+        if well:
+            self.wells.append((well, x1, x2))
+            tap = Tap("n", well, x2 - x1 - 1.4)
+            self.add(tap, x1 + 0.7)
+        else:
+            tap = Tap("p", "VSS", x2 - x1)
+            self.add(tap, x1)
+        return tap
+
     def place(self, y):
+        if self.below:
+            # Taps go over the row, away from the channel that its stubs drop into.
+            height = max(module.top for module, _ in self.items if isinstance(module, Mos))
+            for module, _ in self.items:
+                if isinstance(module, Tap):
+                    module.lift(height + 0.5)
         self.y = snap(y - min(module.bottom for module, _ in self.items))
         self.top = self.y + max(module.top for module, _ in self.items)
+        if self.below:
+            return self.top
         self.channel.place(self.top + 0.6, self.widths)
         return self.channel.top
 
@@ -384,20 +426,37 @@ class Band:
             module.draw(x, y)
             for terminal, sx, sy in module.stubs():
                 net = module.nets[terminal]
+                if terminal == "s" and getattr(module, "tap", None) and module.tap.nets["b"] == net:
+                    module.jumper(x, y)
+                    continue
                 track_y = self.channel.y[net]
                 self.channel.reach(net, x + sx)
-                via(0, net, x + sx, y + sy)
-                vwire("Metal2", net, x + sx, y + sy - 0.15, track_y + 0.15, 0.28)
-                via(1, net, x + sx, track_y)
+                if self.below:
+                    # Down into the channel below on Metal4, clear of its own Metal2 stubs.
+                    for index in range(3):
+                        via(index, net, x + sx, y + sy)
+                    for name in ("Metal2", "Metal3"):
+                        wire(name, net, x + sx - 0.2, y + sy - 0.2, x + sx + 0.2, y + sy + 0.2)
+                    vwire("Metal4", net, x + sx, track_y - 0.15, y + sy + 0.15)
+                    via(2, net, x + sx, track_y)
+                else:
+                    via(0, net, x + sx, y + sy)
+                    vwire("Metal2", net, x + sx, y + sy - 0.15, track_y + 0.15, 0.28)
+                    via(1, net, x + sx, track_y)
         mos = [(module, x) for module, x in self.items if isinstance(module, Mos)]
         x1 = min(x + module.left for module, x in self.items) - 0.6
         x2 = max(x + module.right for module, x in self.items) + 0.6
-        rect("ThickGateOx", x1, y - 2.2, x2, y + max(module.top for module, _ in mos) + 0.4)
+        bottom = min(module.bottom for module, _ in self.items)
+        rect("ThickGateOx", x1, y + bottom - 0.3, x2, y + max(module.top for module, _ in self.items) + 0.4)
         for net, wx1, wx2 in self.wells:
             inside = [module for module, x in mos if wx1 <= x <= wx2]
             height = max(module.width for module in inside)
-            rect("NWell", wx1, y - 2.6, wx2, y + height + 0.62)
-            rect("pSD", wx1 + 0.3, y - 0.4, wx2 - 0.3, y + height + 0.4)
+            if self.below:
+                rect("NWell", wx1, y - height - 0.7, wx2, y + max(module.top for module, _ in self.items) + 0.7)
+                rect("pSD", wx1 + 0.3, y - height - 0.4, wx2 - 0.3, y + 0.4)
+            else:
+                rect("NWell", wx1, y - 2.6, wx2, y + height + 0.62)
+                rect("pSD", wx1 + 0.3, y - 0.4, wx2 - 0.3, y + height + 0.4)
 
 
 def riser(net, x, ends, y_low=None, y_high=None):
@@ -485,7 +544,10 @@ def slots(*columns):
     depth = max(len(column) for column in columns)
     merged = []
     for index in range(depth):
-        entry = tuple(column[index] for column in columns if index < len(column))
+        entry = ()
+        for column in columns:
+            if index < len(column):
+                entry += column[index] if isinstance(column[index], tuple) else (column[index],)
         merged.append(entry if len(entry) > 1 else entry[0])
     return merged
 
@@ -494,29 +556,36 @@ POWER = {"VSS": 0.6, "VDDA": 0.6, "VDDD": 0.6}
 
 # CHANNEL TRACKS
 # Bottom to top in each band. VINT keeps an empty slot on each side of it before its
-# VSS shields, which roughly halved its coupling to them.
+# VSS shields, which roughly halved its coupling to them. The follower outputs and the
+# preamplifier outputs never take neighbouring tracks.
 BANDS = [
     Band(["VSS", "WE", "gate", "VDDA"]
          + slots(local("bn", "fa", "xa", "cn", "cp", "xb", "fb"),
-                 ["VRST", "RSTB", "RST", "VREF", CMP + "follow_p", CMP + "follow_n"])
+                 [("VRST", CMP + "follow_p"), "RSTB", "RST", "VREF", CMP + "follow_n"])
          + ["VSS/1", "spacer/1", "vint", "spacer/2", "VSS/2"], POWER),
     Band(["VSS", "VDDA", "gate"]
          + slots(local("xa", "pa", "xb", "cp", "IB_OTA", "tail", "cn", "pb"),
-                 [CMP + name for name in ("tail", "casc_p", "casc_n", "pre_p", "pre_n", "nbias", "follow_p", "follow_n")]),
+                 [CMP + name for name in ("follow_p", "casc_p", "tail", "casc_n", "follow_n", "pre_p", "nbias", "pre_n")]),
          POWER),
-    Band(["VSS", "VDDA", "WE"]
-         + slots(local("tail", "fa", "fb", "VSET"),
-                 [CMP + name for name in ("clk_nd", "gate_mid", "clk_d", "shift_a", "shift_b", "reset_gate",
-                                          "arm_tail", "arm_foot", "arm_x_p", "arm_x_n", "pre_p", "pre_n",
-                                          "latch_p", "latch_n", "set_b", "set", "hold", "hold_b")]
-                 + ["CLK", "EN", "CMP"],
-                 ["IB_CMP", CMP + "follow_p", CMP + "follow_n", CMP + "nbias"]),
-         POWER),
-    Band(["VSS", "VDDA", "VDDD"]
-         + [CMP + name for name in ("shift_a", "shift_b", "reset_gate", "latch_p", "latch_n", "set_b", "set",
-                                    "sr_q_mid", "hold", "hold_b", "sr_b_mid", "clk_nd", "clk_d")]
-         + ["CLK", "EN", "CMP"], POWER),
+    Band(["VSS"]
+         + [("WE", CMP + "arm_x_p", CMP + "gate_mid"),
+            (OTA + "tail", CMP + "pre_p", CMP + "follow_p"),
+            (OTA + "fa", CMP + "arm_tail", "IB_CMP"),
+            (OTA + "fb", CMP + "pre_n", CMP + "follow_n"),
+            ("VSET", CMP + "arm_x_n", CMP + "nbias"),
+            (CMP + "arm_foot", CMP + "sr_b_mid"),
+            ("CMP", CMP + "set_b", CMP + "clk_nd"),
+            (CMP + "hold_b", CMP + "clk_d"),
+            (CMP + "hold", CMP + "shift_a", "CLK"),
+            "spacer/6",
+            (CMP + "sr_q_mid", CMP + "latch_p", CMP + "shift_b", "EN"),
+            "spacer/3", CMP + "set", "spacer/4",
+            CMP + "latch_n", "spacer/5",
+            CMP + "reset_gate", "spacer/7",
+            "VDDD", "VDDA"], POWER),
 ]
+# The comparator's PMOS row stands over band 3 and shares its channel.
+BANDS.append(Band(None, below=BANDS[2]))
 
 
 def halves(device):
@@ -573,11 +642,11 @@ class Conveyor:
         end = b1.group([Mos("xm1")], x)
         self.reset_x = end + 2.5
         # The dummy is mirrored, so RSTB and RST see the same VINT wiring beside their
-        # stubs, and both gate stubs stand 1.18 um off the VINT stubs. At the usual 0.5 um
+        # stubs, and both gate stubs stand 1.46 um off the VINT stubs. At the usual 0.5 um
         # the stubs coupled 0.26 fF more of RST than of RSTB into VINT, and the release
         # pedestal of the extracted front end was -2 mV.
-        switch = Mos("xreset", gate_gap=1.18)
-        dummy = Mos("xdummy", flip=True, gate_gap=1.18)
+        switch = Mos("xreset", gate_gap=1.46)
+        dummy = Mos("xdummy", flip=True, gate_gap=1.46)
         self.x1 = b1.group([switch, dummy], self.reset_x, well="VDDA")
 
     def wiring(self):
@@ -604,7 +673,7 @@ class Comparator:
     """Followers, preamplifier, latch and clock gate; the device list follows cells/elb_comparator.spice."""
 
     def __init__(self, x):
-        b1, b2, b3, b4 = BANDS
+        b1, b2, b3, _ = BANDS
         self.x0 = x
         p, n = CMP + "xfollow_p", CMP + "xfollow_n"
         follow_p, follow_n = CMP + "follow_p", CMP + "follow_n"
@@ -616,7 +685,9 @@ class Comparator:
             row = [Mos(device, 1, dummy=well)] + [Mos(device, halves(device)) for _ in range(units)] + [Mos(device, 1, dummy=well)]
             return b1.group(row, x, well=well)
 
+        self.wells = [x]
         end = follower_well(p, 1, follow_p, x)
+        self.wells.append(end + 2.5)
         end = follower_well(n, 2, follow_n, end + 2.5)
         end1 = follower_well(p, 1, follow_p, end + 2.5)
 
@@ -625,54 +696,106 @@ class Comparator:
         # and drain share a net the whole diffusion of that net as its source area,
         # which put 26 um2 of false junction on the tail.
         preamp = pair_units(CMP + "xpair_p", CMP + "xpair_n", "VSS")
-        preamp += [Mos(CMP + name) for name in ("xcasc_p", "xcasc_n", "xtail", "xtail_ref")]
-        end2 = b2.group(preamp, x)
+        self.preamp = {name: Mos(CMP + name) for name in ("xcasc_p", "xcasc_n", "xtail", "xtail_ref")}
+        end2 = b2.group(preamp + list(self.preamp.values()), x)
 
-        # BIAS AND LATCH
+        # BIAS
         bias = [Mos(CMP + name) for name in ("xbias_diode", "xfollow_src_p", "xfollow_src_n", "xtail_ref_src")]
         end = b3.group(bias, x, well="VDDA")
+
         self.digital_x = end + 2.5
-        latch = ("xbuf_pn", "xarm_cn_p", "xarm_in_p", "xarm_tail", "xarm_foot", "xarm_in_n", "xarm_cn_n", "xbuf_nn",
-                 "xsr_qn1", "xsr_qn2", "xsr_bn2", "xsr_bn1", "xout_n",
-                 "xdrive_n", "xshift_na", "xshift_nb", "xgate_in", "xgate_na", "xgate_nb")
-        end3 = b3.group([Mos(CMP + name) for name in latch], self.digital_x)
-        pull_ups = ("xbuf_pp", "xarm_pre_p", "xarm_cp_p", "xarm_cp_n", "xarm_pre_n", "xbuf_np",
-                    "xsr_qp1", "xsr_qp2", "xsr_bp2", "xsr_bp1", "xdrive_p", "xshift_pa", "xshift_pb")
-        end = b4.group([Mos(CMP + name) for name in pull_ups], self.digital_x, well="VDDA")
-        self.vddd_x = end + 2.5
-        end4 = b4.group([Mos(CMP + name) for name in ("xout_p", "xgate_ip", "xgate_pa", "xgate_pb")], self.vddd_x, well="VDDD")
+        end3, end4 = self.latch_and_clock(self.digital_x)
         self.x1 = max(end1, end2, end3, end4)
 
+    # LATCH AND CLOCK
+    # Each NMOS in band 3 stands under the PMOS in band 4 that shares its output, so
+    # that most nets rise straight from one to the other. From the left: output stage,
+    # SR latch, StrongARM with its buffers, clock level shift and clock gate. Gate stubs
+    # stand 1.0 um off the drain stubs, and the latch nodes and reset_gate keep an empty
+    # track on each side. With the usual spacing their wiring added about one clock of
+    # comparator lag in a whole-channel run.
+    COLUMNS = [
+        ("VDDD", [("xout_n", "xout_p")]),
+        ("VDDA", [("xsr_qn1", "xsr_qp1"), ("xsr_qn2", "xsr_qp2"), ("xsr_bn2", "xsr_bp2"), ("xsr_bn1", "xsr_bp1"),
+                  ("xbuf_pn", "xbuf_pp"), ("xarm_cn_p", "xarm_cp_p"), ("xarm_in_p", "xarm_pre_p"),
+                  ("xarm_tail", None), ("xarm_foot", None),
+                  ("xarm_in_n", "xarm_pre_n"), ("xarm_cn_n", "xarm_cp_n"), ("xbuf_nn", "xbuf_np"),
+                  ("xdrive_n", "xdrive_p"), ("xshift_na", "xshift_pa"), ("xshift_nb", "xshift_pb")]),
+        ("VDDD", [("xgate_in", "xgate_ip"), ("xgate_na", "xgate_pb"), ("xgate_nb", "xgate_pa")]),
+    ]
+
+    def latch_and_clock(self, x):
+        b3, b4 = BANDS[2:]
+        self.devices = {}
+        lower = x + Band.margin(None)[0]
+        well_x = x
+        for well, pairs in self.COLUMNS:
+            upper = well_x + Band.margin(well)[0]
+            for pair in pairs:
+                left = max(lower, upper)
+                for band, name in zip((b3, b4), pair):
+                    if name is None:
+                        continue
+                    if band is b3:
+                        module = Mos(CMP + name, gate_gap=1.0)
+                        lower = left + module.right - module.left + 0.6
+                    else:
+                        module = Mos(CMP + name, gate_gap=1.0, upside_down=True)
+                        upper = left + module.right - module.left + 0.6
+                    band.add(module, left - module.left)
+                    self.devices[name] = module
+            well_end = upper - 0.6 + Band.margin(well)[1]
+            tap = b4.tap(well_x, well_end, well)
+            for module, _ in b4.items:
+                if isinstance(module, Mos) and module.tap is None:
+                    module.tap = tap
+            well_x = well_end + 2.5
+        end = lower - 0.6 + Band.margin(None)[1]
+        tap = b3.tap(x, end)
+        for name, module in self.devices.items():
+            if module.tap is None:
+                module.tap = tap
+        return end, well_end
+
     def wiring(self):
-        b1, b2, b3, b4 = BANDS
-        lanes = iter(self.x0 + 0.6 + 0.6 * index for index in range(20))
-        riser(CMP + "follow_p", next(lanes), (b1, b2, b3))
-        riser(CMP + "follow_n", next(lanes), (b1, b2, b3))
-        riser(CMP + "nbias", next(lanes), (b2, b3))
-        to_top("IB_CMP", next(lanes), (b3,))
-        to_top("VREF", next(lanes), (b1,))
+        b1, b2, b3, _ = BANDS
 
-        lanes = iter(self.digital_x + 0.6 + 0.6 * index for index in range(60))
-        riser(CMP + "pre_p", next(lanes), (b2, b3))
-        riser(CMP + "pre_n", next(lanes), (b2, b3))
-        for name in ("shift_a", "shift_b", "reset_gate", "latch_p", "latch_n", "set_b", "set", "hold", "hold_b", "clk_nd", "clk_d"):
-            riser(CMP + name, next(lanes), (b3, b4))
-        lanes = iter(self.x1 - 0.6 - 0.6 * index for index in range(10))
-        for net in ("CLK", "EN", "CMP"):
-            to_top(net, next(lanes), (b3, b4))
-        to_top("VDDD", next(lanes), (b4,))
+        # FOLLOWER OUTPUTS AND BIAS
+        # The two follower outputs rise apart, each over its own well, so that they do
+        # not run side by side.
+        follow_p = self.wells[0] + 1.2
+        follow_n = self.wells[1] + 1.2
+        riser(CMP + "follow_p", follow_p, (b1, b2, b3))
+        riser(CMP + "follow_n", follow_n, (b1, b2, b3))
+        riser(CMP + "nbias", follow_p + 0.6, (b2, b3))
+        to_top("IB_CMP", follow_p + 1.2, (b3,))
+        to_top("VREF", follow_p + 1.8, (b1,))
 
-        # LOADS
-        # The two rhigh loads lie side by side above band 4, their VDDA ends to the left.
+        # PINS OF THE LATCH AND CLOCK
+        # CMP leaves in the gap left of the latch, the clock and enable right of it, so
+        # that no pin crosses the PMOS row.
+        to_top("CMP", self.digital_x - 1.25, (b3,))
+        for index, net in enumerate(("CLK", "EN", "VDDD")):
+            to_top(net, self.x1 + 0.6 + 0.6 * index, (b3,))
+
+        # PREAMPLIFIER OUTPUTS
+        # Each output rises from the preamplifier's channel straight onto its latch input,
+        # and its rhigh load comes down beside CMP in the gap left of the latch. The loads
+        # reach back over the OTA, so their VDDA ends run on Metal5 to the OTA's VDDA riser.
         y = FRAME["loads"]
-        for index, name in enumerate(("xload_p", "xload_n")):
-            length = size(CMP + name, "l")
-            left, right = resistor(CMP + name, self.x1 - length - 6.0 + 1.0 * index, y + 1.5 * index + 0.5)
-            via_stack("VDDA", left[0], left[1], "Metal1", "Metal4")
-            riser("VDDA", left[0], (b4,), y_high=left[1])
+        for index, (name, latch) in enumerate((("xload_p", "xarm_in_p"), ("xload_n", "xarm_in_n"))):
             net = CMP + ("pre_p" if name.endswith("p") else "pre_n")
+            riser(net, self.devices[latch].stub_x("g"), (b2, b3))
+            x = self.digital_x - 1.85 + 1.2 * index
+            length = size(CMP + name, "l")
+            left, right = resistor(CMP + name, x - 0.28 - length, y + 1.5 * index + 0.5)
+            via_stack("VDDA", left[0], left[1], "Metal1", "Metal5")
+            ends = sorted((FRAME["vdda_x"], left[0]))
+            hwire("Metal5", "VDDA", ends[0] - 0.2, ends[1] + 0.2, left[1])
+            via(3, "VDDA", FRAME["vdda_x"], left[1])
+            riser("VDDA", FRAME["vdda_x"], (b3,), y_high=left[1])
             via_stack(net, right[0], right[1], "Metal1", "Metal4")
-            riser(net, right[0], (b2, b3), y_high=right[1])
+            riser(net, right[0], (b2,), y_high=right[1])
 
 
 def damping(ota):
@@ -715,10 +838,10 @@ def damping(ota):
 def power(xs):
     """VSS and VDDA risers through every band at the block edges, and their pins."""
     for x in xs:
-        riser("VSS", x, BANDS)
-        riser("VDDA", x + 0.8, BANDS)
-    to_top("VSS", xs[-1] + 1.6, BANDS[3:])
-    to_top("VDDA", xs[-1] + 2.4, BANDS[3:])
+        riser("VSS", x, BANDS[:3])
+        riser("VDDA", x + 0.8, BANDS[:3])
+    to_top("VSS", xs[-1] + 1.6, BANDS[2:3])
+    to_top("VDDA", xs[-1] + 2.4, BANDS[2:3])
 
 
 def shields(x):
@@ -732,6 +855,7 @@ def shields(x):
 
 def build():
     ota = Ota(51.0)
+    FRAME["vdda_x"] = ota.x0 - 0.2
     conveyor = Conveyor(ota.x1 + 2.5)
     comparator = Comparator(conveyor.x1 + 2.5)
 
@@ -750,7 +874,7 @@ def build():
     conveyor.wiring()
     comparator.wiring()
     damping(ota)
-    power([ota.x0 - 1.0, conveyor.x0 - 1.6, comparator.x0 - 1.6, comparator.x1 + 1.0])
+    power([FRAME["vdda_x"] - 0.8, conveyor.x0 - 1.6, comparator.x0 - 1.6, comparator.x1 + 2.6])
     shields(conveyor.reset_x - 1.0)
     for band in BANDS:
         band.channel.draw()

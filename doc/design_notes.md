@@ -53,11 +53,11 @@ After the stack change, the tt conversion at 600 nA still stopped with "Timestep
 With both changes above, whole-channel runs still stop at the clock edge where the comparator decides a slow crossing (fast corner 100 nA at 1.8325 us, tt test codes, the rippled tt run), now on the VDDA source branch. Raising the transient iteration limit (itl4 = 100) left the fast-corner run stopping at the same edge, and feeding VDDA through 1 Ohm with 1 nF moved the trouble to a bridge output at that edge. The latch near balance is the likely cause, and the fix is still open. Every stopped run voids its deck, so the rows of those decks stand in signoff/pending.
 
 ## Drawn front end
-The front end is drawn by layout/elb_frontend.py, which places the kit's PCells one at a time in KLayout and routes every wire by hand. `make layout` (part of `make build`) writes build/layout/elb_frontend.gds, 245 x 172 um. The script reads w, l and ng of every device from the three schematics when it runs, and it stops if a schematic device is left undrawn or if wires of two nets touch.
-- The transistors stand in four bands, each with a channel of Metal3 tracks above it. Each transistor has its sources, drains and gates strapped in Metal1, and one Metal2 stub per terminal rises to its net's track. Metal4 risers join the tracks of a net across bands.
+The front end is drawn by layout/elb_frontend.py, which places the kit's PCells one at a time in KLayout and routes every wire by hand. `make layout` (part of `make build`) writes build/layout/elb_frontend.gds, 268 x 158 um. The script reads w, l and ng of every device from the three schematics when it runs, and it stops if a schematic device is left undrawn or if wires of two nets touch.
+- The transistors stand in three bands, each with a channel of Metal3 tracks above it, and a fourth row of the comparator's PMOS stands upside down over band 3 and shares its channel. Each transistor has its sources, drains and gates strapped in Metal1 and one stub per terminal to its net's track. A source on the net of its group's tap strip joins the strip in Metal1 instead. Metal4 risers join the tracks of a net across bands.
 - The three damping capacitors and the damping resistor lie along the bottom edge, the OTA's zero resistor above them, the Miller capacitor at the left and the two rhigh loads at the top. Every port is a labelled Metal4 pin on the top edge.
 - The OTA input pair and the preamplifier pair are each split into two units per device in A B B A order, with a dummy finger at both ends. The followers stand A, B B, A in three n-wells, so the two halves of the VINT follower share the middle well. Each well is tied to its own source and has a dummy at each end.
-- M1, the reset switch and its dummy are in band 1 next to the follower row, with C_int directly above them. VINT is one Metal3 track, 68 um from M1 to the middle follower well, between two VSS tracks 0.9 um away. The clock gate, the level shift and the latch are in bands 3 and 4 at the right-hand end, so no clock net comes near VINT.
+- M1, the reset switch and its dummy are in band 1 next to the follower row, with C_int directly above them. VINT is one Metal3 track, 68 um from M1 to the middle follower well, between two VSS tracks 0.9 um away. The clock gate, the level shift and the latch are at the right-hand end of bands 3 and 4, so no clock net comes near VINT.
 
 doc/elb_frontend_layout.png is generated from the GDS by `make layout-png`.
 
@@ -65,11 +65,16 @@ doc/elb_frontend_layout.png is generated from the GDS by `make layout-png`.
 One MIM device may hold at most 5,625 um2 (rule MIM.g of the kit's deck), and the 115 um square damping capacitor had 13,225 um2. It is now three 66.4 um squares with the same total of 19.9 pF, so the zero stays near 80 kHz.
 
 ## Reset pedestal of the drawn front end
-The first extracted front end left -2.0 mV on VINT at the release (tt, ideal 100 ps edges on RST and RSTB), where the schematic had given -0.17 to -0.01 mV. The Metal2 gate stubs of the switch and of its dummy stood 0.5 um beside VINT stubs, and RST coupled 2.53 fF into VINT against 2.27 fF for RSTB. We mirrored the dummy, so that both gate stubs see the same VINT wiring, and moved both stubs 1.18 um off the VINT stubs. The couplings are now 0.92 and 0.78 fF, and the pedestal of the final layout is -0.004 mV at tt, +0.47 mV at slow and -0.46 mV at fast. These come from a short transient on the extracted netlist, run apart from the benches.
+The first extracted front end left -2.0 mV on VINT at the release (tt, ideal 100 ps edges on RST and RSTB), where the schematic had given -0.17 to -0.01 mV. The Metal2 gate stubs of the switch and of its dummy stood 0.5 um beside VINT stubs, and RST coupled 2.53 fF into VINT against 2.27 fF for RSTB. We mirrored the dummy, so that both gate stubs see the same VINT wiring, and moved both stubs 1.46 um off the VINT stubs. The couplings are now 0.77 and 0.64 fF, and the pedestal of the final layout is -0.02 mV at tt, +0.41 mV at slow and -0.43 mV at fast. These come from a short transient on the extracted netlist, run apart from the benches.
 
 ## Integrator capacitance after extraction
-With the schematic's 10.7 um C_int, the extracted front end carried 246 fF on VINT at typical instead of 200 fF. Most of the excess is wiring: the VINT track beside its VSS shields, the follower gate wiring and the reset stubs. Moving the shields from 0.3 to 0.9 um cut the VINT to VSS coupling from 31 to 17 fF. C_int is now 9.73 um square (130 fF), and the final layout carries 200.0 fF at 1.5 V, 197.8 fF at 2.0 V and 198.2 fF at 1.0 V at typical, 214.8 fF at slow and 185.7 fF at fast (both at 1.5 V).
+With the schematic's 10.7 um C_int, the extracted front end carried 246 fF on VINT at typical instead of 200 fF. Most of the excess is wiring: the VINT track beside its VSS shields, the follower gate wiring and the reset stubs. Moving the shields from 0.3 to 0.9 um cut the VINT to VSS coupling from 31 to 18 fF. C_int is now 9.745 um square (144 fF), and the final layout carries 199.9 fF at 1.5 V, 198.0 fF at 2.0 V and 198.3 fF at 1.0 V at typical, 214.8 fF at slow and 185.4 fF at fast (both at 1.5 V).
 
 We measure the total with an AC run on the netlist that `signoff extract` writes, outside the benches. A 1 V AC source holds VINT at its bias with the reset off (RSTB at VDDA, RST at 0), the comparator is not clocked and M1 carries 100 nA, and C = Im(I)/ω at 1 MHz.
 
-Note that 7.5 fF of the 200 fF is an artefact of the extraction. Magic gives a device whose source and drain are the same net the whole diffusion of that net as its source area, so the reset dummy gets 9.13 um2 and 86.6 um of junction where 0.19 um2 and 1.8 um are drawn. With the drawn area VINT carries 192.5 fF, about 4% less than the benches see. The preamplifier's dummies are tied to VSS for the same reason, which keeps 26 um2 of false junction off its tail.
+Note that 7.5 fF of the 199.9 fF is an artefact of the extraction. Magic gives a device whose source and drain are the same net the whole diffusion of that net as its source area, so the reset dummy gets 9.13 um2 and 86.6 um of junction where 0.19 um2 and 1.8 um are drawn. With the drawn area VINT carries 192.3 fF, about 4% less than the benches see. The preamplifier's dummies are tied to VSS for the same reason, which keeps 26 um2 of false junction off its tail.
+
+## Comparator on the extracted front end
+The first drawn comparator never decided in a whole-channel run. Its level shift, latch and SR nets carried 30 to 44 fF of wiring, because every riser between the NMOS and PMOS rows stood at the left end of the latch. The weak 0.3/1.2 um PMOS of the level shift then could not turn reset_gate round within half a clock, and the StrongARM was never released while its foot conducted.
+
+We rebuilt that part as columns, each NMOS under the PMOS that shares its output, with the PMOS row upside down over the NMOS channel, wider gate stubs and empty tracks beside the latch nodes and reset_gate. The wiring is now 10 fF on reset_gate and 14 to 15 fF on latch_p and latch_n. In the 300 nA frame of the convert deck at tt (one 1 us transient, run apart from signoff), the comparator decides 4.85 clocks after VINT meets VREF, against 3.1 clocks with the schematic front end. Runs with single nets' extracted wiring removed showed that reset_gate and the two latch nodes carry the rest of the difference (each alone back to about 3.8 clocks), while the level shift, the clock nets and the preamplifier outputs changed it by less than 0.1 clock, and the follower outputs by 0.5 clock before their routes were moved apart. Their precharge (0.3/0.4 um) and the reset_gate driver (0.5/0.4 um) were sized without wiring, so the comparator's sizing should allow for about 15 fF on each of these nodes.
