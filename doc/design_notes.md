@@ -78,3 +78,5 @@ Note that 7.5 fF of the 199.9 fF is an artefact of the extraction. Magic gives a
 The first drawn comparator never decided in a whole-channel run. Its level shift, latch and SR nets carried 30 to 44 fF of wiring, because every riser between the NMOS and PMOS rows stood at the left end of the latch. The weak 0.3/1.2 um PMOS of the level shift then could not turn reset_gate round within half a clock, and the StrongARM was never released while its foot conducted.
 
 We rebuilt that part as columns, each NMOS under the PMOS that shares its output, with the PMOS row upside down over the NMOS channel, wider gate stubs and empty tracks beside the latch nodes and reset_gate. The wiring is now 10 fF on reset_gate and 14 to 15 fF on latch_p and latch_n. In the 300 nA frame of the convert deck at tt (one 1 us transient, run apart from signoff), the comparator decides 4.85 clocks after VINT meets VREF, against 3.1 clocks with the schematic front end. Runs with single nets' extracted wiring removed showed that reset_gate and the two latch nodes carry the rest of the difference (each alone back to about 3.8 clocks), while the level shift, the clock nets and the preamplifier outputs changed it by less than 0.1 clock, and the follower outputs by 0.5 clock before their routes were moved apart. Their precharge (0.3/0.4 um) and the reset_gate driver (0.5/0.4 um) were sized without wiring, so the comparator's sizing should allow for about 15 fF on each of these nodes.
+
+The schematic run used the trimmed C_int, so its VINT carried about 175 fF. The convert deck at tt on the extracted front end (`signoff sim`, one run) counted 72, 206 and 39 at 300, 100 and 600 nA, which reads 100 nA 4.4% high and 600 nA 7.1% low after the 300 nA calibration. Its 30 nA run stopped with a time step too small at 6.31 us, so the deck gave no figures to signoff. The slow and fast decks were not run on the drawn front end.
