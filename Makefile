@@ -5,10 +5,11 @@ CONTROLLER := build/elb_cosim.so
 PRESET := build/elb_cosim_preset.so
 LATE := build/elb_cosim_late.so
 RTL := rtl/elb_table_pkg.sv rtl/elb_controller.sv
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 DEMO_LOG := build/signoff/demo.sim.demo/spec/demo/tt/run.log
 
-.PHONY: all demo convert crossings build table test pytest signoff sim-% clean
+.PHONY: all demo convert crossings build layout layout-png table test pytest signoff sim-% clean
 
 all: demo
 
@@ -27,7 +28,7 @@ demo: build
 convert: build
 	signoff sim signoff/elbion.toml convert --corner tt
 
-build: $(CONTROLLER) $(PRESET) $(LATE)
+build: $(CONTROLLER) $(PRESET) $(LATE) layout
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md.
 crossings: build
@@ -51,6 +52,13 @@ $(LATE): $(RTL) benches/elb_cosim_preset.vlt benches/elb_cosim_late.v
 	rm -rf $@ build/elb_cosim_late_obj_dir && mkdir -p build
 	cd build && ngspice vlnggen ../benches/elb_cosim_preset.vlt $(addprefix ../,$(RTL)) ../benches/elb_cosim_late.v > vlnggen_late.log 2>&1
 	test -f $@ || { cat build/vlnggen_late.log; exit 1; }
+
+# The front end is drawn afresh every time, so it always follows the schematic's sizes.
+layout:
+	$(KLAYOUT) -r layout/elb_frontend.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/elb_frontend_png.py
 
 rtl/elb_table_pkg.sv: tools/reference_table.py
 	$(PYTHON) -m tools.reference_table $@
