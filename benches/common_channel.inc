@@ -16,7 +16,9 @@ vripple vdda vdda_sq pulse(0 {ripple} 2.5n 100p 100p 4.9n 10n)
 vddd vddd_pin 0 {vddd}
 rvddd vddd_pin vddd 1
 cvddd vddd 0 1n
+* The bias reference reaches its pin as a current with the pad's capacitance.
 ibias vdda ibias 1u
+cibias ibias 0 1p
 
 * ELECTRODE
 * Randles cell with the faradaic current across its double layer, and the pad.
