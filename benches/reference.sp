@@ -51,6 +51,11 @@ VS0 start0 0 {s0*vddd}
 ain [start7 start6 start5 start4 start3 start2 start1 start0 clk_i rstn_i cmp_b 0 0 0 0 0]
 + [d_start7 d_start6 d_start5 d_start4 d_start3 d_start2 d_start1 d_start0 d_clk d_rstn d_cmp d_test d_tcode3
 + d_tcode2 d_tcode1 d_tcode0] elb_to_logic
+* The clock and reset inputs also drive a bridge into 1 MOhm, so each of their events ends an analog step, as in
+* elb_top.
+aprobe [d_clk d_rstn] [p_clk p_rstn] elb_from_logic
+rp_clk p_clk 0 1meg
+rp_rstn p_rstn 0 1meg
 actl [d_start7 d_start6 d_start5 d_start4 d_start3 d_start2 d_start1 d_start0 d_clk d_rstn d_cmp d_test d_tcode3
 + d_tcode2 d_tcode1 d_tcode0] [d_cmp_en d_integrate d_hold d_bin4 d_bin3 d_bin2 d_bin1 d_bin0 d_th7 d_th6 d_th5 d_th4
 + d_th3 d_th2 d_th1 d_inj_en d_inj3 d_inj2 d_inj1 d_inj0 d_count16 d_count15 d_count14 d_count13 d_count12 d_count11

@@ -28,6 +28,18 @@ cw_rstb rstb VSS 5f
 .model elb_invert d_inverter rise_delay=10p fall_delay=10p
 
 ain [clk_i rstn_i cmp_b test_i tcode3_i tcode2_i tcode1_i tcode0_i] [d_clk d_rstn d_cmp d_test d_tcode3 d_tcode2 d_tcode1 d_tcode0] elb_to_logic
+* Each controller input also drives a bridge into 1 MOhm, whose breakpoint ends the analog step at the input's
+* event. The co-simulation then answers within the step, and never has to cut back a step that has already
+* passed its output (that cut-back ended whole-channel runs with a time step too small, cause unrecorded).
+aprobe [d_clk d_rstn d_cmp d_test d_tcode3 d_tcode2 d_tcode1 d_tcode0] [p_clk p_rstn p_cmp p_test p_tcode3 p_tcode2 p_tcode1 p_tcode0] elb_from_logic
+rp_clk p_clk VSS 1meg
+rp_rstn p_rstn VSS 1meg
+rp_cmp p_cmp VSS 1meg
+rp_test p_test VSS 1meg
+rp_tcode3 p_tcode3 VSS 1meg
+rp_tcode2 p_tcode2 VSS 1meg
+rp_tcode1 p_tcode1 VSS 1meg
+rp_tcode0 p_tcode0 VSS 1meg
 actl [d_clk d_rstn d_cmp d_test d_tcode3 d_tcode2 d_tcode1 d_tcode0] [d_cmp_en d_integrate d_hold d_bin4 d_bin3 d_bin2 d_bin1 d_bin0 d_th7 d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_inj_en d_inj3 d_inj2 d_inj1 d_inj0 d_count16 d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_over d_under d_valid] elb_ctl
 aresult [d_count16 d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_over d_under d_valid] [COUNT16 COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 OVER UNDER VALID] elb_from_logic
 aout [d_cmp_en d_inj_en d_inj3 d_inj2 d_inj1 d_inj0] [cmp_en_c inj_en_c inj3_c inj2_c inj1_c inj0_c] elb_from_logic

@@ -27,7 +27,9 @@ BENCHES = {
 
 
 def run(bench, corner):
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+    # Each run has its own folder, so two corners of one bench can run at once.
+    out = f"build/signoff/crossings/{bench}_{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out],
                           capture_output=True, text=True)
     lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
     return bench, corner, done.returncode, lines
@@ -37,9 +39,9 @@ def report(results):
     out = [
         "# Crossings of the ranges",
         "",
-        "Written by `make crossings` (tools/crossings.py), which runs each block's shortest bench once on the",
-        "schematic at the crossings below and copies what `signoff sim` printed, failures too. These runs are",
-        "outside CI.",
+        "Written by `make crossings` (tools/crossings.py), which runs each block's shortest bench once at the",
+        "crossings below and copies what `signoff sim` printed, failures too. The front end's benches simulate",
+        "its extracted layout, the other blocks their schematics, as each line says. These runs are outside CI.",
         "",
         "| corner | conditions |",
         "|---|---|",

@@ -66,7 +66,7 @@ The DAC first settled in 1.4 us, because its cascode gate was fed through 200 kO
 A plain NMOS pair large enough for 2 mV of offset sigma loaded INN with about 60 fF. PMOS source followers, each in its own well tied to its source, now sit in front of the preamplifier and bring the load to 8 fF. The StrongARM first always gave the same decision, because the SR latch loaded the two latch nodes unequally. Minimum-size buffers on both latch nodes and a weaker tail fixed it. A 6/0.5 um cascode passed 1.2 mV of kickback back to INN, and a 10/1.5 um cascode cut it to 0.11 mV.
 
 ## Comparator tracking lag
-The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. With the final front end, the CI run at tt read 30 nA 6.00% high, just outside the specification's 6%, 100 nA 4.4% high and 600 nA 4.7% low. At 300 nA the comparator flipped three clock edges after VINT crossed VREF, where the controller had assumed one. More follower and preamplifier current would shorten the lag, but the comparator already uses its 20 uA. The controller now takes two clocks of comparator lag off COUNT (`COMPARATOR_LAG`, from the reference table generator, so the model will use the same constant). The constant changes no analog waveform, and the same run's counts then give +3.4% at 30 nA, +2.5% at 100 nA and -2.1% at 600 nA at tt.
+The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. With the first front end, the CI run at tt read 30 nA 6.00% high, just outside the specification's 6%, 100 nA 4.4% high and 600 nA 4.7% low. The controller first took two clocks of lag off COUNT, but that also moves every crossing that is decided at a reference step, where the comparator decides at the first edge after the step. COUNT now carries the synchroniser latency only, and the reading takes the lag as a fractional constant, I = G / (COUNT - 0.5 - L), with L = 2.5 clocks (`COMPARATOR_LAG_CLOCKS` in the reference table generator). The lag on 1.5 and 3 mV/ns ramps at every corner, measured on the extracted front end, is still open (signoff/pending), and so is the comparator with a shorter lag.
 
 ## Supply ripple moves the electrode
 The first ripple run read 100 nA 11.5% high with 20 mV of square ripple on VDDA. VINT fell 16% faster while the electrode potential rose by 0.8 mV, which drives 16 nA through the 50 kOhm of the Randles cell into its double layer. The bench took its operating point at VDDA less 10 mV and then raised the mean supply by 10 mV, so the reading measured a supply step. The ripple is now centred on the supply of the operating point. The electrode bench reports the step apart: a 10 mV step at 100 nA moves WE by 0.93 mV and the reading by +8.0% (tt, schematic).
@@ -78,7 +78,11 @@ The first full run at the corners stopped six whole-channel transients with "Tim
 After the stack change, the tt conversion at 600 nA still stopped with "Timestep too small" on the VDDD source branch at 62.5 ns, and two test-mode and ripple runs stopped the same way at clock edges just before a crossing. The controller raised EN right after a rising edge, while CLK was high, so the comparator's AND gate passed a shortened first evaluation. We now retime the comparator enable on the falling edge of CLK (`en_low`), as a clock-gating enable must be, and the whole-channel benches feed VDDD through 1 Ohm with 1 nF of decoupling instead of an ideal source. Either change alone let the failing 600 nA run pass the 62.5 ns edge.
 
 ## Time step too small at a decision edge
-With both changes above, whole-channel runs still stop at the clock edge where the comparator decides a slow crossing (fast corner 100 nA at 1.8325 us, tt test codes, the rippled tt run), now on the VDDA source branch. Raising the transient iteration limit (itl4 = 100) left the fast-corner run stopping at the same edge, and feeding VDDA through 1 Ohm with 1 nF moved the trouble to a bridge output at that edge. The latch near balance is the likely cause, and the fix is still open. Every stopped run voids its deck, so the rows of those decks stand in signoff/pending.
+With both changes above, whole-channel runs still stopped now and then, 1 to 2 ns after a rising clock edge, with "Timestep too small" and a step of about 1e-21 s, "cause unrecorded" (no node failed to converge). One test-mode sequence at slow (calibration, then codes 3, 4 and 5) stopped that way at 1.30426 us every time, and we kept it as the case for the search (scratch deck, not committed). Raising the iteration limit, changing the bridge or co-simulation delays, and dropping the loose trtol each moved the stop or hid it in that one case, so none of them was taken.
+
+The cause is in the co-simulation's time handshake. ngspice's d_cosim model runs the controller only after an analog step has been accepted. When an input event (the clock, or CMP) falls inside that step and the controller answers, the answer lies in the past of the step by more than the model's delay, so d_cosim asks for a temporary breakpoint just after the event, and the step is cut back to it. The logs showed the sign of this at every run: "XSPICE time is behind vtime" where the cut-back step ended before the controller's time. When the requested breakpoint lands within the minimum step of the last accepted time point, ngspice cannot take the step and stops, with no node to blame.
+
+Each controller input now also drives a dac_bridge into 1 MOhm (in elb_top, and on the clock and reset of the reference bench). A dac_bridge sets a permanent breakpoint at every change of its input, so the analog step ends at the event, the controller answers within its delay, and no step is ever cut back. The same sequence then ran through all four frames with no "behind vtime" message (counts 86, 206, 154 and 124 against 86, 205 and 155 before the stop: the step points differ, and a count moves by one where a crossing lies within a few ps of a clock edge).
 
 ## DAC levels for the extended reference
 The reference table now needs V0 = 1.000 V and LSB = 3.765 mV at typical, so that code 255 is 1.960 V. We made the rppd units longer (503.85 um) for the LSB and set the offset source to 265.6 units. The offset source and its quarter-size copy for VRREF share one finger width (264 and 66 fingers of 0.504 um), so VRREF / V0 = 2 still rests on matching. The fingers are 0.8% wider than the 0.5 um unit, but the narrow-width effect takes about 0.2% back, so the width was set by simulation rather than by ratio. The DAC bench gives V0 = 0.99994 V, LSB = 3.7648 mV and 1.95996 V at code 255 at tt, and 1.0949 V to 2.1463 V at slow.
