@@ -37,8 +37,30 @@ foreach run 1 2
     set step = 77160
     set label = extension
   end
-  .include frame_read.inc
-  let late = count - $step
+  * A frame that has not decided within 200 clocks of the step (2.95 us) stops at 5 us, and its lateness is
+  * reported as 200 clocks, a lower bound, which the rows fail.
+  reset
+  stop when v(valid) > 0.9
+  tran 1n 5u
+  rusage time
+  let last = length(time) - 1
+  let half = v(vddd)[0] / 2
+  let late = 200
+  if v(valid)[last] gt half
+    let count = 0
+    let weight = 1
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+      if v(c$bit)[last] gt half
+        let count = count + weight
+      end
+      let weight = weight * 2
+    end
+    echo "count_$label = $&count"
+    let late = count - $step
+  else
+    echo "note: no decision within 200 clocks of the step for $label"
+  end
+  delete all
   echo "late_{$label}_clk = $&late"
   let highest = 0.5 * ($latest + late + abs($latest - late))
   let lowest = 0.5 * ($earliest + late - abs($earliest - late))

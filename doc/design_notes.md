@@ -136,3 +136,11 @@ The CI run of the commit that drew the front end read 276.4 uW at tt (power benc
 
 ## Damping fault not caught
 The CI run of that commit reported that the planted fault with the damping capacitors drawn at 36.5 um (6 pF in all) moved no row from pass to fail: loop_open_120n still read 47.0 degrees at fast against the limit of 45 (`signoff sim` of the loop bench on a patched copy). The fault now draws them at 21 um (2 pF in all, a slip of a factor of ten in the total), and the same run reads 34.2 degrees at fast.
+
+## Crossings at a step wait for the next step
+In the full `signoff run` of the commit that ended the co-simulation cut-backs (models configuration, extracted front end), every row was measured and met except the late-frame rows and the ones that wait for the model, logic and flow: the conversion at every corner including fast (100 nA +1.97 to +3.45%, 600 nA -2.33 to -4.17%, 30 nA +3.60 to +5.13%, 2 uA flagged), ripple (0 to +0.83%), test mode at every corner and in the five mismatch samples (-2.91 to +4.48%), and power (266.6 uW). No whole-channel deck stopped. The late-frame bench, which holds VINT half an LSB above VREF(k - 1), decided the carry crossing at the next step at tt and slow (558 to 844 clocks late), and at fast it made no decision in 12 us; its tt deck then ran out of its time limit.
+
+VINT stays within 0.3 mV of its preset until the step (fast, scratch run with VINT and VREF written out), so the comparator itself does not decide with 1.8 to 2.4 mV of overdrive. A scratch deck of the front end alone (ideal reset level and bias, 1 nA into the electrode, VINT falling at 5 mV/us past VREF = 1.995 V) shows the same at tt: the schematic decides 0.09 mV past the crossing, the extracted front end had not decided 2 mV past it after 3 us, and its latch leaned further towards the other side at every clock as VINT fell. The drawn comparator therefore carries a systematic offset of more than 2 mV (0.5 LSB) that the schematic has not, most likely from the unequal wiring of its two sides (61 fF on the follower of VREF against 44 fF on the follower of VINT, 13.6 against 14.9 fF on the latch nodes, from the extracted netlist). The calibration takes most of it out of the conversion rows, but not out of step crossings or the 20 pA end of the range. It is listed in signoff/pending with the comparator's redraw. The bench now stops 200 clocks after the step and reports a frame without a decision as 200 clocks late, a lower bound, so a missed step costs 5 us of transient rather than 12.
+
+## Crossings of the ranges
+`make crossings` ran each block's shortest bench once at the four crossings (doc/crossings.md). The level shifter, DAC, sample-and-hold, reset buffer, injector, and the front end's loop, electrode and test-entry benches met every row at every crossing. The comparator's bench timed out at three crossings: that run shared the machine with a full `signoff run`, and the bench runs seven decks at once, so it needs a run of its own (signoff/pending).
