@@ -77,7 +77,7 @@ Review of the first cut
      - The controller took a fixed 2 clocks of comparator lag off COUNT, but the counts fit 2.3 to 2.7 clocks, and a crossing at a reference step is decided at the first edge after the step, so the same subtraction moved every step crossing by one count. The latch kicked the preamplifier outputs by about 1 V, and they recovered with a 25 ns time constant.
      - major
      - COUNT carries the synchroniser latency only. The reading is I = G / (COUNT - 0.5 - L), with the lag L from the comparator bench at 1.5 and 3 mV/ns, and each residual within 0.5 clock at every corner.
-     - comparator bench (lag rows at every corner); convert rows at fast; late_frame bench
+     - convert rows at fast; late_frame bench, whose rows are not met on the drawn comparator; the lag rows of the comparator bench at every corner are not built yet (signoff/pending)
    * - 11
      - The 20 pF damping capacitor was one MIM of 13,225 um2, above the kit's 5,625 um2 for one device.
      - blocker

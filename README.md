@@ -1,6 +1,6 @@
 # Elbion
 
-Elbion is a time-based amperometric readout channel for an implantable neurotransmitter sensor, in IHP SG13G2. An NMOS cascode current conveyor holds the working electrode at a set potential and passes the oxidation current onto a 200 fF integrator precharged to 2 V. A clocked comparator stops a 100 MHz count when the falling integrator meets a reference that rises quadratically from 1 V to 1.925 V, so one single-slope crossing spans 600 nA at 333 ns down to 20 pA at 750 us in a frame of 800 us. The reading is I = G / (COUNT - 0.5), with G taken from one 300 nA frame.
+Elbion is a time-based amperometric readout channel for an implantable neurotransmitter sensor, in IHP SG13G2. An NMOS cascode current conveyor holds the working electrode at a set potential and passes the oxidation current onto a 200 fF integrator precharged to 2 V. A clocked comparator stops a 100 MHz count when the falling integrator meets a reference that rises quadratically from 1 V to 1.925 V, so one single-slope crossing spans 600 nA at 333 ns down to 20 pA at 750 us in a frame of 800 us. The reading is I = G / (COUNT - 0.5 - L), with G taken from one 300 nA frame and L = 2.5 clocks of comparator lag.
 
 The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is SystemVerilog for sg13g2_stdcell on VDDD (1.08 to 1.32 V). The range is 0 to 70 C.
 
@@ -21,52 +21,47 @@ The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is 
 
 ## Results
 
-Every figure below comes from the schematic netlist (no block is drawn yet). The whole-channel figures come from the `.ci/run` of the commit before the comparator lag was taken off COUNT, recomputed from that run's counts with the two clocks taken off, because the constant changes no analog waveform. A complete run of this commit had not been made when the table was written. Rows that are not met or not measured stand in signoff/pending, which CI prints.
+The figures below come from one full `signoff run signoff/elbion.toml` of commit 5c79d2c (models configuration), made on this machine while other runs shared its 8 cores. In that configuration the front end (OTA, conveyor, integrator, reset switch, damping network and comparator) is the netlist extracted from its drawn layout, with capacitance only; every other block is its schematic. Rows that are not met or not built stand in signoff/pending, which CI prints first.
 
-| specification row | limit | result | bench and corner | status |
-|---|---|---|---|---|
-| function_typical, 30 nA after 300 nA calibration | within 6% | +3.35% (+6.00% before the lag was taken off) | convert, tt | met |
-| convert_100n | within 6% | +2.5% (tt), +2.0% (slow) | convert | not measured at fast (stopped run) |
-| convert_600n | within 8% | -2.1% (tt), -4.0% (slow) | convert | not measured at fast (stopped run) |
-| overrange, 2 uA flagged | flagged | flagged at tt and slow | convert | not measured at fast |
-| electrode_shift | within 1 mV | 0.0002 mV worst | electrode, all corners, vset 0.4 and 0.7 | met |
-| electrode_offset, 3 sigma (reported) | none | 6.1 mV | electrode, 30 samples at tt | reported |
-| loop_60n | at least 45 deg | 60.5 deg worst | loop, fast | met |
-| loop_600n | at least 45 deg | 78.1 deg worst | loop, fast | met |
-| loop_open_120n | at least 45 deg | 66.4 deg worst | loop, fast | met |
-| loop_open_600n | at least 45 deg | 72.3 deg worst | loop, fast | met |
-| loop_2n, loop_20p (reported) | none | 16.5 deg, 8.6 deg worst | loop | reported |
-| reset_buffer | at least 45 deg | 59.2 deg worst | reset_buffer, fast | met |
-| power | at most 270 uW | 187 uW | power, tt | met |
-| ripple | within 2% | +10% in an earlier tt run | ripple | not met (cause open) |
-| test_mode_low, test_mode_high | within 10% | -0.7% to +4.9% in an earlier tt run | testmode | not measured at tt and fast (stopped runs) |
-| model_agreement, logic and flow rows | | | | not built yet |
-
-The convert bench also prints the CPU time that ngspice spends for each microsecond of whole-channel transient (`cpu_s_per_us`, no row). It was 286 s at tt in that run, with eight runs sharing the machine, against the 30 s that the plan assumed. The design notes say why, and a whole `signoff run` takes about 100 minutes on 8 cores.
-
-Block figures from each block's own bench, at tt, on the schematic (runs made while the blocks were designed, with `signoff sim`):
-
-| block | figure | result | target |
+| specification row | limit | result, worst over tt, slow and fast | status |
 |---|---|---|---|
-| elb_ota | open-loop gain over 0.2 to 2.5 V, GBW, supply | at least 111 dB, 1.31 to 1.36 MHz, 10.1 uA (all corners) | 80 dB, 1 to 2 MHz, 12 uA |
-| elb_dac | INL, DNL, settling, supply | 4e-5 LSB, 2e-6 LSB, 206 ns, 19.1 uA | 0.5 LSB, 0.5 LSB, 1 us, 20 uA |
-| elb_sample_hold | pedestal, droop over 1 us | 0.15 mV, below 0.01 mV | 0.9 mV, 0.36 mV |
-| elb_reset_buffer | output resistance, settling, supply | 0.08 kOhm, 0.70 us, 7.1 uA | 5 kOhm, 10 us, 8 uA |
-| elb_injector | code error, leakage | +0.06%, 2.8 fA | 5%, 100 fA |
-| elb_comparator | delay at 10 mV, offset sigma, kickback, load | 1.6 ns, 1.62 mV (6 samples), 0.28 mV, 8.4 fF | 5 ns, 2 mV, 1 mV, 25 fF |
-| elb_level_up | delay into 50 fF | 1.12 ns | 2 ns |
+| function_typical, 30 nA after the 300 nA calibration | within 6% | +3.60% (tt) | met |
+| function_corners, 30 nA | within 6% | +5.13% (slow) | met |
+| convert_100n | within 6% | +1.97% to +3.45% | met |
+| convert_600n | within 8% | -2.33% to -4.17% | met |
+| overrange, 2 uA flagged | flagged | flagged at every corner | met |
+| ripple, 100 nA under 20 mV of ripple | within 2% | 0% to +0.83% | met |
+| power, at tt | at most 270 uW | 266.6 uW | met |
+| electrode_shift | within 1 mV | 0.0002 mV | met |
+| loop_60n, loop_600n | at least 45 deg | 60.3 deg, 76.6 deg (fast) | met |
+| loop_open_120n, loop_open_600n | at least 45 deg | 65.4 deg, 69.8 deg (fast) | met |
+| reset_buffer margin | at least 45 deg | 53.1 deg (fast) | met |
+| test_mode_low, test_mode_high | within 10% | -2.75% to +4.48% | met |
+| test_mode_mismatch_low and high, five samples at tt | within 10% | -2.91% to +3.92% | met |
+| electrode_offset, loop_2n, loop_20p (reported) | none | 7.0 mV (3 sigma), 17.4 deg, 16.7 deg | reported |
+| late_frame_early, late_frame_late (the project's rows) | 0 to 15 clocks | decided at the next step, 558 to 844 clocks late (tt, slow); no decision at fast | not met, see below |
+| model_agreement, logic and flow rows | | | not built yet |
 
-The comparator figures were taken before its clock NAND stack was reordered. These block rows are also in signoff/elbion.toml and are judged at every corner by `signoff run`.
+No whole-channel deck stopped in that run, at any corner or mismatch sample: the "Timestep too small" stops came from the co-simulation cutting back analog steps, and each controller input now ends the analog step at its event (doc/design_notes.md). The late-frame rows are missed because the drawn comparator has a systematic offset of more than 2 mV that its schematic has not, so a crossing held half an LSB past a step waits for the next step; the conversion rows absorb most of it in the calibration. The drawn comparator also switches about 80 fF more than its schematic, which is why the power is close to its limit. Both stand in signoff/pending with the comparator's redraw.
+
+Each whole-channel bench prints `cpu_s_per_us`, the CPU seconds ngspice spends for each microsecond of transient. In the full run above it read 206 to 229 s with more than twenty runs sharing the 8 cores. A 300 nA frame at tt with five runs sharing cost 106 s a microsecond, and 95 s without the bridges that end the analog step at each controller input (same count, 72), against the issue's target of 80 s; the extracted front end and those bridges cost more than the schematic's 75 s. The last CI run on record (of the commit before the drawn front end's power and the step-ending bridges) took 44 minutes of wall time on 8 cores, as .ci/run prints at its end.
+
+The project's own block rows (signoff/elbion.toml, every corner, same run): DAC INL and DNL below 0.001 LSB, settling 247 ns, 18.7 uA; sample-and-hold pedestal 0.30 mV, droop 0.002 mV; reset buffer 21 Ohm, 3.3 us, 0.43 mV of offset sigma, 4.1 uA; reference within 0.11 LSB of the corner's DAC and 7.5 clocks of the table; injector within 0.14%, 2.8 fA of leakage; comparator 2.9 ns, 1.62 mV of offset sigma (6 samples), 0.25 mV of kickback, 8.9 fF of load; level shifter 1.09 ns. These block benches simulate schematics; the test-entry bench, on the extracted front end, gives 135 us for the open-pin entry and 6.8 us for a code step. The electrode bench also reports a 10 mV step of the mean supply apart from the ripple row, as a figure with no row. `make crossings` ran the shortest bench of each block at the crossings of the ranges (doc/crossings.md).
+
+The front end is drawn by layout/elb_frontend.py (doc/elb_frontend_layout.png). signoff/frontend.toml judges the extracted front end alone (loop margin at 60 nA, DRC and LVS), and a planted layout fault there must be caught.
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice (with XSPICE and d_cosim), Verilator, Icarus Verilog and Python 3 with NumPy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not met or not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice (with XSPICE and d_cosim), Verilator, Icarus Verilog and Python 3 with NumPy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN at best, because the rows and parts listed in signoff/pending are not met or not built yet.
 
 | command | what it does |
 |---|---|
-| `make` | builds the controller for ngspice and runs the convert bench at typical, printing its readings |
-| `make test` | the project's unit tests and `signoff run` on each configuration in signoff/ |
+| `make` or `make demo` | builds the controller and converts 300 nA and then 600 nA at typical, a line per frame as it ends (a few minutes on one core) |
+| `make convert` | the whole convert bench at typical (300, 100, 600 and 30 nA and 2 uA) |
+| `make test` | the unit tests and `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make sim-BENCH` | one bench at the typical corner, for example `make sim-loop` |
+| `make layout`, `make layout-png` | draws the front end into build/layout/, and its picture into doc/ |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.md |
 | `make table` | writes rtl/elb_table_pkg.sv again from tools/reference_table.py |
 
 ## Layout of the repository
@@ -75,8 +70,9 @@ The project needs `signoff`, the sign-off command installed on the build machine
 |---|---|
 | cells/ | one SPICE subcircuit for each block, and elb_top, which wires them with the controller |
 | rtl/ | the controller and its generated reference table |
+| layout/ | the KLayout script that draws the front end with the kit's PCells, and the one that renders its picture |
 | benches/ | ngspice testbenches, and the Verilator wrapper of the controller |
-| tools/ | the reference table generator and the measurement scripts that the benches call |
+| tools/ | the reference table generator, the measurement scripts that the benches call, and the crossings runner |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossings report and the layout picture |

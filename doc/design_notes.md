@@ -144,3 +144,6 @@ VINT stays within 0.3 mV of its preset until the step (fast, scratch run with VI
 
 ## Crossings of the ranges
 `make crossings` ran each block's shortest bench once at the four crossings (doc/crossings.md). The level shifter, DAC, sample-and-hold, reset buffer, injector, and the front end's loop, electrode and test-entry benches met every row at every crossing. The comparator's bench timed out at three crossings: that run shared the machine with a full `signoff run`, and the bench runs seven decks at once, so it needs a run of its own (signoff/pending).
+
+## Cost of the step-ending bridges
+The bridges that end the analog step at each controller input add time points at every clock edge. The same 300 nA frame at tt (extracted front end, `signoff sim`, five runs sharing the 8 cores) cost 95.9 s of analysis with them and 85.5 s without, for 0.903 us of transient, and both counted 72. That is 106 against 95 s a microsecond, above the target of 80 s, which the schematic front end had met (75 s). The extracted front end's devices and wiring capacitance make the rest of the difference. The cost stands in signoff/pending.
