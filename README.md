@@ -44,7 +44,7 @@ The figures below come from one full `signoff run signoff/elbion.toml` of commit
 
 No whole-channel deck stopped in that run, at any corner or mismatch sample: the "Timestep too small" stops came from the co-simulation cutting back analog steps, and each controller input now ends the analog step at its event (doc/design_notes.md). The late-frame rows are missed because the drawn comparator has a systematic offset of more than 2 mV that its schematic has not, so a crossing held half an LSB past a step waits for the next step; the conversion rows absorb most of it in the calibration. The drawn comparator also switches about 80 fF more than its schematic, which is why the power is close to its limit. Both stand in signoff/pending with the comparator's redraw.
 
-Each whole-channel bench prints `cpu_s_per_us`, the CPU seconds ngspice spends for each microsecond of transient. In the full run above it read 206 to 229 s with more than twenty runs sharing the 8 cores. A 300 nA frame at tt with five runs sharing cost 106 s a microsecond, and 95 s without the bridges that end the analog step at each controller input (same count, 72), against the issue's target of 80 s; the extracted front end and those bridges cost more than the schematic's 75 s. The last CI run on record (of the commit before the drawn front end's power and the step-ending bridges) took 44 minutes of wall time on 8 cores, as .ci/run prints at its end.
+Each whole-channel bench prints `cpu_s_per_us`, the CPU seconds ngspice spends for each microsecond of transient. In the full run above it read 206 to 229 s with more than twenty runs sharing the 8 cores. A 300 nA frame at tt with five runs sharing cost 106 s a microsecond, and 95 s without the bridges that end the analog step at each controller input (same count, 72), against the issue's target of 80 s; the extracted front end and those bridges cost more than the schematic's 75 s. A clean-clone `.ci/run` of commit 7c2fa4a on this machine ended SIGNOFF OPEN for signoff/elbion.toml and SIGNOFF PASS for signoff/frontend.toml, and took 64 minutes of wall time on 8 cores (three other runs shared the machine for its first 20 minutes), above the 45-minute target; its convert bench read 129 s a microsecond at tt, 138 s at fast and 153 s at slow. .ci/run prints its wall time at its end.
 
 The project's own block rows (signoff/elbion.toml, every corner, same run): DAC INL and DNL below 0.001 LSB, settling 247 ns, 18.7 uA; sample-and-hold pedestal 0.30 mV, droop 0.002 mV; reset buffer 21 Ohm, 3.3 us, 0.43 mV of offset sigma, 4.1 uA; reference within 0.11 LSB of the corner's DAC and 7.5 clocks of the table; injector within 0.14%, 2.8 fA of leakage; comparator 2.9 ns, 1.62 mV of offset sigma (6 samples), 0.25 mV of kickback, 8.9 fF of load; level shifter 1.09 ns. These block benches simulate schematics; the test-entry bench, on the extracted front end, gives 135 us for the open-pin entry and 6.8 us for a code step. The electrode bench also reports a 10 mV step of the mean supply apart from the ripple row, as a figure with no row. `make crossings` ran the shortest bench of each block at the crossings of the ranges (doc/crossings.md).
 
