@@ -39,7 +39,7 @@ The figures below come from one full `signoff run signoff/elbion.toml` of commit
 | test_mode_low, test_mode_high | within 10% | -2.75% to +4.48% | met |
 | test_mode_mismatch_low and high, five samples at tt | within 10% | -2.91% to +3.92% | met |
 | electrode_offset, loop_2n, loop_20p (reported) | none | 7.0 mV (3 sigma), 17.4 deg, 16.7 deg | reported |
-| late_frame_early, late_frame_late (the project's rows) | 0 to 15 clocks | decided at the next step, 558 to 844 clocks late (tt, slow); no decision at fast | not met, see below |
+| late_frame_early, late_frame_late (the project's rows) | 0 to 15 clocks | decided at the next step, 558 to 844 clocks late (tt, slow); no decision at fast; in the clean-clone CI run of 7c2fa4a, where the bench stops 200 clocks after the step, no decision within 200 clocks at any corner | not met, see below |
 | model_agreement, logic and flow rows | | | not built yet |
 
 No whole-channel deck stopped in that run, at any corner or mismatch sample: the "Timestep too small" stops came from the co-simulation cutting back analog steps, and each controller input now ends the analog step at its event (doc/design_notes.md). The late-frame rows are missed because the drawn comparator has a systematic offset of more than 2 mV that its schematic has not, so a crossing held half an LSB past a step waits for the next step; the conversion rows absorb most of it in the calibration. The drawn comparator also switches about 80 fF more than its schematic, which is why the power is close to its limit. Both stand in signoff/pending with the comparator's redraw.
