@@ -14,14 +14,7 @@ if v(valid)[last] lt half
 end
 
 * COUNT
-let count = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  if v(c$bit)[last] gt half
-    let count = count + weight
-  end
-  let weight = weight * 2
-end
+.include count_read.inc
 let over = v(over)[last] gt half
 let under = v(under)[last] gt half
 let vint_start = v(xtop.xfe.vint)[0]

@@ -47,14 +47,7 @@ foreach run 1 2
   let half = v(vddd)[0] / 2
   let late = 200
   if v(valid)[last] gt half
-    let count = 0
-    let weight = 1
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-      if v(c$bit)[last] gt half
-        let count = count + weight
-      end
-      let weight = weight * 2
-    end
+    .include count_read.inc
     echo "count_$label = $&count"
     let late = count - $step
   else
