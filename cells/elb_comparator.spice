@@ -6,7 +6,7 @@ xfollow_src_p follow_p IB VDDA VDDA sg13_hv_pmos w=8.4u l=6u ng=2     ; 0.7 uA, 
 xfollow_src_n follow_n IB VDDA VDDA sg13_hv_pmos w=8.4u l=6u ng=2     ; matches xfollow_src_p
 xtail_ref_src nbias IB VDDA VDDA sg13_hv_pmos w=1u l=2u     ; 0.25 uA to save current
 xtail_ref nbias nbias VSS VSS sg13_hv_nmos w=1u l=4u     ; long for mirror accuracy
-xtail tail nbias VSS VSS sg13_hv_nmos w=8.8u l=4u ng=2     ; 2.2 uA preamplifier tail
+xtail tail nbias VSS VSS sg13_hv_nmos w=13.2u l=4u ng=2     ; 3.3 uA preamplifier tail, so that the loads can be a third lower
 
 * INPUT FOLLOWERS
 * Each PMOS follower sits in its own n-well tied to its source, so the layout
@@ -22,8 +22,8 @@ xpair_p casc_p follow_p tail VSS sg13_hv_nmos w=32u l=2.5u ng=4     ; 80 um2 for
 xpair_n casc_n follow_n tail VSS sg13_hv_nmos w=32u l=2.5u ng=4     ; matches xpair_p
 xcasc_p pre_p VDDA casc_p VSS sg13_hv_nmos w=10u l=1.5u ng=2     ; long for isolation from latch kicks
 xcasc_n pre_n VDDA casc_n VSS sg13_hv_nmos w=10u l=1.5u ng=2     ; matches xcasc_p
-xload_p VDDA pre_p VSS rhigh w=0.5u l=137u     ; 410 kOhm, gain near 10 without threshold mismatch
-xload_n VDDA pre_n VSS rhigh w=0.5u l=137u     ; matches xload_p
+xload_p VDDA pre_p VSS rhigh w=0.5u l=91u     ; 273 kOhm, gain near 10 with a third less RC lag, whose spread over the rhigh corners dominates the lag
+xload_n VDDA pre_n VSS rhigh w=0.5u l=91u     ; matches xload_p
 
 * CLOCK GATING ON VDDD
 * CLK drives the foot of the NAND stack, the usual place for the late input. With EN
@@ -39,8 +39,8 @@ xgate_in clk_d clk_nd VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2     ; drives the sh
 * The pull-downs win against the long PMOS even with VDDD at 1.08 V. The driver
 * pull-down is weak on purpose: reset_gate may fall late, because the foot has
 * already stopped the latch by then, and the crowbar current stays small.
-xshift_na shift_a clk_d VSS VSS sg13_hv_nmos w=1u l=0.45u     ; beats xshift_pa at VDDD 1.08 V
-xshift_nb shift_b clk_nd VSS VSS sg13_hv_nmos w=1u l=0.45u     ; beats xshift_pb
+xshift_na shift_a clk_d VSS VSS sg13_hv_nmos w=2u l=0.45u     ; beats xshift_pa at VDDD 1.08 V with 10 fF of wiring on each side
+xshift_nb shift_b clk_nd VSS VSS sg13_hv_nmos w=2u l=0.45u     ; beats xshift_pb
 xshift_pa shift_a shift_b VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u     ; weak, small node charge
 xshift_pb shift_b shift_a VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u     ; as xshift_pa
 xdrive_p reset_gate shift_a VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u     ; about 6 fF in 0.2 ns

@@ -577,10 +577,9 @@ BANDS = [
             ("CMP", CMP + "set_b", CMP + "clk_nd"),
             (CMP + "hold_b", CMP + "clk_d"),
             (CMP + "hold", CMP + "shift_a", "CLK"),
-            "spacer/6",
-            (CMP + "sr_q_mid", CMP + "latch_p", CMP + "shift_b", "EN"),
-            "spacer/3", CMP + "set", "spacer/4",
-            CMP + "latch_n", "spacer/5",
+            (CMP + "sr_q_mid", CMP + "set", CMP + "shift_b", "EN"),
+            "VSS/3", "spacer/3", CMP + "latch_p", "spacer/4",
+            CMP + "latch_n", "spacer/5", "VSS/4", "spacer/6",
             CMP + "reset_gate", "spacer/7",
             "VDDD", "VDDA"], POWER),
 ]
@@ -717,12 +716,18 @@ class Comparator:
     COLUMNS = [
         ("VDDD", [("xout_n", "xout_p")]),
         ("VDDA", [("xsr_qn1", "xsr_qp1"), ("xsr_qn2", "xsr_qp2"), ("xsr_bn2", "xsr_bp2"), ("xsr_bn1", "xsr_bp1"),
-                  ("xbuf_pn", "xbuf_pp"), ("xarm_cn_p", "xarm_cp_p"), ("xarm_in_p", "xarm_pre_p"),
-                  ("xarm_tail", None), ("xarm_foot", None),
-                  ("xarm_in_n", "xarm_pre_n"), ("xarm_cn_n", "xarm_cp_n"), ("xbuf_nn", "xbuf_np"),
+                  2.0, ("xbuf_pn", "xbuf_pp"), ("xarm_cn_p", "xarm_cp_p"), ("xarm_in_p", "xarm_pre_p"),
+                  1.0, ("xarm_tail", None), ("xarm_foot", None), 1.0,
+                  ("xarm_in_n", "xarm_pre_n"), ("xarm_cn_n", "xarm_cp_n"), ("xbuf_nn", "xbuf_np"), 2.0,
                   ("xdrive_n", "xdrive_p"), ("xshift_na", "xshift_pa"), ("xshift_nb", "xshift_pb")]),
         ("VDDD", [("xgate_in", "xgate_ip"), ("xgate_na", "xgate_pb"), ("xgate_nb", "xgate_pa")]),
     ]
+
+    # The latch's n side is drawn as the mirror image of its p side, so that each latch node
+    # has the same neighbours; reset_gate beside one of them moves the decision by millivolts.
+    # The foot is mirrored too, and both stand apart, so that the clock stub of the foot and
+    # the reset_gate stub of the tail face each other and neither preamplifier output.
+    MIRRORED = {"xarm_foot", "xarm_in_n", "xarm_pre_n", "xarm_cn_n", "xarm_cp_n", "xbuf_nn", "xbuf_np"}
 
     def latch_and_clock(self, x):
         b3, b4 = BANDS[2:]
@@ -732,15 +737,19 @@ class Comparator:
         for well, pairs in self.COLUMNS:
             upper = well_x + Band.margin(well)[0]
             for pair in pairs:
+                if isinstance(pair, float):
+                    lower = upper = max(lower, upper) + pair
+                    continue
                 left = max(lower, upper)
                 for band, name in zip((b3, b4), pair):
                     if name is None:
                         continue
+                    flip = name in self.MIRRORED
                     if band is b3:
-                        module = Mos(CMP + name, gate_gap=1.0)
+                        module = Mos(CMP + name, gate_gap=1.0, flip=flip)
                         lower = left + module.right - module.left + 0.6
                     else:
-                        module = Mos(CMP + name, gate_gap=1.0, upside_down=True)
+                        module = Mos(CMP + name, gate_gap=1.0, upside_down=True, flip=flip)
                         upper = left + module.right - module.left + 0.6
                     band.add(module, left - module.left)
                     self.devices[name] = module
@@ -777,6 +786,21 @@ class Comparator:
         to_top("CMP", self.digital_x - 1.25, (b3,))
         for index, net in enumerate(("CLK", "EN", "VDDD")):
             to_top(net, self.x1 + 0.6 + 0.6 * index, (b3,))
+
+        # LATCH SHIELDS
+        # latch_p and latch_n lie between two VSS tracks, so that each sees the other and
+        # one shield at the same spacing. With set and reset_gate beside them instead, the
+        # two nodes took 1.5 fF apart from reset_gate and 1.7 fF apart from set, and the
+        # extracted comparator's offset was 10.8 mV at 1.995 V (tt). The shields are tied
+        # on the latch's axis, where no PMOS drops into the channel. reset_gate keeps an
+        # empty track off its shield: beside it, it carried 14 fF, and at the slow corner
+        # its weak pull-down no longer reset the latch within the half period.
+        channel = b3.channel
+        xs = channel.points[CMP + "latch_p"] + channel.points[CMP + "latch_n"]
+        for track in ("VSS/3", "VSS/4"):
+            channel.points.setdefault(track, []).extend([min(xs) - 1.0, max(xs) + 1.0])
+        axis = (self.devices["xarm_tail"].x + self.devices["xarm_foot"].x + self.devices["xarm_foot"].right) / 2
+        riser("VSS", axis, ((b3, "VSS"), (b3, "VSS/3"), (b3, "VSS/4")))
 
         # PREAMPLIFIER OUTPUTS
         # Each output rises from the preamplifier's channel straight onto its latch input,

@@ -29,6 +29,14 @@ def test_lag_comes_off_both_counts():
         100 * (69.5 / 36.25 / 2 - 1))
 
 
+def test_lag_residuals_against_the_constant():
+    result = readout.lag(f"lag_300n_clk = {LAG + 0.25}\nlag_600n_clk = {LAG - 0.5}\n")
+    assert result["residual_300n_clk"] == pytest.approx(0.25)
+    assert result["residual_600n_clk"] == pytest.approx(-0.5)
+    with pytest.raises(readout.BadInput):
+        readout.lag(f"lag_300n_clk = {LAG}\n")
+
+
 def test_convert_log():
     result = readout.convert((CASES / "convert_run.log").read_text())
     assert result["err_100n_pct"] == pytest.approx(100 * (300 * (666.5 - LAG) / (1999.5 - LAG) / 100 - 1))

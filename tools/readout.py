@@ -117,7 +117,18 @@ def testmode(text):
     return result
 
 
-KINDS = {"convert": convert, "ripple": ripple, "testmode": testmode, "demo": demo}
+def lag(text):
+    """The lag bench's means at both slopes, and how far each lies from the reading's constant."""
+    figures = read_figures(text)
+    result = {}
+    for label in ("300n", "600n"):
+        measured = need(figures, f"lag_{label}_clk")
+        result[f"lag_{label}_clk"] = measured
+        result[f"residual_{label}_clk"] = measured - COMPARATOR_LAG_CLOCKS
+    return result
+
+
+KINDS = {"convert": convert, "lag": lag, "ripple": ripple, "testmode": testmode, "demo": demo}
 
 
 def main(argv=None):

@@ -66,7 +66,7 @@ The DAC first settled in 1.4 us, because its cascode gate was fed through 200 kO
 A plain NMOS pair large enough for 2 mV of offset sigma loaded INN with about 60 fF. PMOS source followers, each in its own well tied to its source, now sit in front of the preamplifier and bring the load to 8 fF. The StrongARM first always gave the same decision, because the SR latch loaded the two latch nodes unequally. Minimum-size buffers on both latch nodes and a weaker tail fixed it. A 6/0.5 um cascode passed 1.2 mV of kickback back to INN, and a 10/1.5 um cascode cut it to 0.11 mV.
 
 ## Comparator tracking lag
-The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. With the first front end, the CI run at tt read 30 nA 6.00% high, just outside the specification's 6%, 100 nA 4.4% high and 600 nA 4.7% low. The controller first took two clocks of lag off COUNT, but that also moves every crossing that is decided at a reference step, where the comparator decides at the first edge after the step. COUNT now carries the synchroniser latency only, and the reading takes the lag as a fractional constant, I = G / (COUNT - 0.5 - L), with L = 2.5 clocks (`COMPARATOR_LAG_CLOCKS` in the reference table generator). The lag on 1.5 and 3 mV/ns ramps at every corner, measured on the extracted front end, is still open (signoff/pending), and so is the comparator with a shorter lag.
+The comparator decides within 1.5 ns of a clock edge at 10 mV overdrive, but it trails a moving VINT by 15 to 23 ns, because of the follower and preamplifier time constants. A fixed lag is not removed by the one-point calibration at 300 nA. With the first front end, the CI run at tt read 30 nA 6.00% high, just outside the specification's 6%, 100 nA 4.4% high and 600 nA 4.7% low. The controller first took two clocks of lag off COUNT, but that also moves every crossing that is decided at a reference step, where the comparator decides at the first edge after the step. COUNT now carries the synchroniser latency only, and the reading takes the lag as a fractional constant, I = G / (COUNT - 0.5 - L) (`COMPARATOR_LAG_CLOCKS` in the reference table generator). L comes from the lag bench (see Lag over the corners below).
 
 ## Supply ripple moves the electrode
 The first ripple run read 100 nA 11.5% high with 20 mV of square ripple on VDDA. VINT fell 16% faster while the electrode potential rose by 0.8 mV, which drives 16 nA through the 50 kOhm of the Randles cell into its double layer. The bench took its operating point at VDDA less 10 mV and then raised the mean supply by 10 mV, so the reading measured a supply step. The ripple is now centred on the supply of the operating point. The electrode bench reports the step apart: a 10 mV step at 100 nA moves WE by 0.93 mV and the reading by +8.0% (tt, schematic).
@@ -141,6 +141,17 @@ The CI run of that commit reported that the planted fault with the damping capac
 In the full `signoff run` of the commit that ended the co-simulation cut-backs (models configuration, extracted front end), every row was measured and met except the late-frame rows and the ones that wait for the model, logic and flow: the conversion at every corner including fast (100 nA +1.97 to +3.45%, 600 nA -2.33 to -4.17%, 30 nA +3.60 to +5.13%, 2 uA flagged), ripple (0 to +0.83%), test mode at every corner and in the five mismatch samples (-2.91 to +4.48%), and power (266.6 uW). No whole-channel deck stopped. The late-frame bench, which holds VINT half an LSB above VREF(k - 1), decided the carry crossing at the next step at tt and slow (558 to 844 clocks late), and at fast it made no decision in 12 us; its tt deck then ran out of its time limit.
 
 VINT stays within 0.3 mV of its preset until the step (fast, scratch run with VINT and VREF written out), so the comparator itself does not decide with 1.8 to 2.4 mV of overdrive. A scratch deck of the front end alone (ideal reset level and bias, 1 nA into the electrode, VINT falling at 5 mV/us past VREF = 1.995 V) shows the same at tt: the schematic decides 0.09 mV past the crossing, the extracted front end had not decided 2 mV past it after 3 us, and its latch leaned further towards the other side at every clock as VINT fell. The drawn comparator therefore carries a systematic offset of more than 2 mV (0.5 LSB) that the schematic has not, most likely from the unequal wiring of its two sides (61 fF on the follower of VREF against 44 fF on the follower of VINT, 13.6 against 14.9 fF on the latch nodes, from the extracted netlist). The calibration takes most of it out of the conversion rows, but not out of step crossings or the 20 pA end of the range. It is listed in signoff/pending with the comparator's redraw. The bench now stops 200 clocks after the step and reports a frame without a decision as 200 clocks late, a lower bound, so a missed step costs 5 us of transient rather than 12.
+
+## Offset of the drawn comparator
+The cause was the latch's wiring. A scratch deck of the front end alone (ideal reset level and bias, 4 nA into the electrode, VINT falling at 20 mV/us past VREF = 1.995 V, tt, `signoff sim` on the extracted front end) decided 10.8 mV past the crossing, where the schematic decides 0.13 mV past it at half that slope. In the extracted netlist reset_gate coupled 2.21 fF into latch_n and 0.67 fF into latch_p, and set, the buffer output of latch_n, ran between the two latch tracks and coupled 1.75 fF into latch_p. When reset_gate rises to start an evaluation, the precharge PMOS turns off while it still has a volt to go, so a femtofarad of difference leaves the two latch nodes tens of millivolts apart at the start of the race, which is several millivolts at the comparator's input after the preamplifier's gain of ten.
+
+Three layout changes fixed it. latch_p and latch_n now run between two VSS tracks, with set and set_b below the lower one and reset_gate above the upper one. The n side of the latch (its input, precharge and cross-coupled devices and its buffer) is drawn as the mirror image of the p side, and the foot is mirrored too, so that the clock stub of the foot faces the reset_gate stub of the tail rather than the preamplifier output pre_n (0.44 fF from clk_d before). The buffers stand 2 um off their outer neighbours. The latch nodes now differ by 0.14 fF towards reset_gate and 0.15 fF towards set. With the shifter and preamplifier changes below, the same scratch deck decides 0.58 mV past the crossing at tt, 0.29 mV at slow and 1.26 mV at fast, of which about 0.5 mV is the lag at that slope, and the late-frame bench at tt counts 3 clocks after the step at the carry and 4 at the extension (`signoff sim`, extracted front end), against the 15 allowed.
+
+## Level shift of the clock at the slow corner
+The first lag bench (front end alone, extracted, `signoff sim` at tt, slow and fast) made no decision at all at slow. Written out, reset_gate followed the clock by half a period and then stayed above 2.5 V: the shifter's 1/0.45 um pull-downs, with their gates at VDDD 1.08 V, no longer overcame the cross-coupled PMOS against the 10 fF of wiring on shift_a and shift_b, and both nodes hung near mid-supply. The pull-downs are now 2/0.45 um. At slow reset_gate then rises 2 ns after the clock and falls 4 ns after it, which leaves the latch 2.6 ns to precharge, and it does within 2 ns. With the latch shields beside it, reset_gate had carried 14 fF and failed the same way; it now keeps an empty track off its shield (11.2 fF).
+
+## Lag over the corners
+The lag bench runs the front end alone (extracted, every corner) with 300 and 600 nA into the electrode, so VINT falls through VREF = 1.5 V at the slopes of those currents, and takes the mean of (deciding edge - crossing) over eight clock phases, less half a clock. The first design gave 2.43 to 3.97 clocks: 3.06 and 2.77 at tt, 3.97 and 3.70 at slow, 2.82 and 2.43 at fast (300 and 600 nA). A run that timed each stage at tt, slow and fast (one clock phase each) put about 12 to 15 ns in the VINT follower at every corner and 13 to 27.5 ns in the preamplifier, fast to slow: its 410 kOhm rhigh loads move by -25% to +25% over the resistor corners (1020 to 1700 Ohm a square), and the capacitance of its outputs with them. The preamplifier now runs a 3.3 uA tail into 273 kOhm loads, which keeps its gain and cuts its time constant by a third, for 1.1 uA more. The lag is then 2.54 and 2.25 clocks at tt, 2.91 and 2.78 at slow, 2.40 and 2.04 at fast. The reading takes L = 2.48 clocks, the middle of that range, so the residuals lie between -0.44 and +0.43 clock, within the half clock that the architecture allows each slope.
 
 ## Crossings of the ranges
 `make crossings` ran each block's shortest bench once at the four crossings (doc/crossings.md). The level shifter, DAC, sample-and-hold, reset buffer, injector, and the front end's loop, electrode and test-entry benches met every row at every crossing. The comparator's bench timed out at three crossings: that run shared the machine with a full `signoff run`, and the bench runs seven decks at once, so it needs a run of its own (signoff/pending).
