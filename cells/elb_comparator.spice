@@ -6,7 +6,7 @@ xfollow_src_p follow_p IB VDDA VDDA sg13_hv_pmos w=8.4u l=6u ng=2     ; 0.7 uA, 
 xfollow_src_n follow_n IB VDDA VDDA sg13_hv_pmos w=8.4u l=6u ng=2     ; matches xfollow_src_p
 xtail_ref_src nbias IB VDDA VDDA sg13_hv_pmos w=1u l=2u     ; 0.25 uA to save current
 xtail_ref nbias nbias VSS VSS sg13_hv_nmos w=1u l=4u     ; long for mirror accuracy
-xtail tail nbias VSS VSS sg13_hv_nmos w=13.2u l=4u ng=2     ; 3.3 uA preamplifier tail, so that the loads can be a third lower
+xtail tail nbias VSS VSS sg13_hv_nmos w=15u l=4u ng=2     ; 3.75 uA preamplifier tail, so that the loads can be 40% lower
 
 * INPUT FOLLOWERS
 * Each PMOS follower sits in its own n-well tied to its source, so the layout
@@ -22,8 +22,8 @@ xpair_p casc_p follow_p tail VSS sg13_hv_nmos w=32u l=2.5u ng=4     ; 80 um2 for
 xpair_n casc_n follow_n tail VSS sg13_hv_nmos w=32u l=2.5u ng=4     ; matches xpair_p
 xcasc_p pre_p VDDA casc_p VSS sg13_hv_nmos w=10u l=1.5u ng=2     ; long for isolation from latch kicks
 xcasc_n pre_n VDDA casc_n VSS sg13_hv_nmos w=10u l=1.5u ng=2     ; matches xcasc_p
-xload_p VDDA pre_p VSS rhigh w=0.5u l=91u     ; 273 kOhm, gain near 10 with a third less RC lag, whose spread over the rhigh corners dominates the lag
-xload_n VDDA pre_n VSS rhigh w=0.5u l=91u     ; matches xload_p
+xload_p VDDA pre_p VSS rhigh w=0.5u l=80u     ; 240 kOhm, gain near 10 with 40% less RC lag, whose spread over the rhigh corners dominates the lag
+xload_n VDDA pre_n VSS rhigh w=0.5u l=80u     ; matches xload_p
 
 * CLOCK GATING ON VDDD
 * CLK drives the foot of the NAND stack, the usual place for the late input. With EN
@@ -39,16 +39,19 @@ xgate_in clk_d clk_nd VSS VSS sg13_hv_nmos w=3u l=0.45u ng=2     ; drives the sh
 * The pull-downs win against the long PMOS even with VDDD at 1.08 V. The driver
 * pull-down is weak on purpose: reset_gate may fall late, because the foot has
 * already stopped the latch by then, and the crowbar current stays small.
-xshift_na shift_a clk_d VSS VSS sg13_hv_nmos w=2u l=0.45u     ; beats xshift_pa at VDDD 1.08 V with 10 fF of wiring on each side
-xshift_nb shift_b clk_nd VSS VSS sg13_hv_nmos w=2u l=0.45u     ; beats xshift_pb
-xshift_pa shift_a shift_b VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u     ; weak, small node charge
-xshift_pb shift_b shift_a VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u     ; as xshift_pa
+xshift_na shift_a clk_d VSS VSS sg13_hv_nmos w=3u l=0.45u     ; beats xshift_pa at VDDD 1.08 V with 10 fF of wiring on each side
+xshift_nb shift_b clk_nd VSS VSS sg13_hv_nmos w=2u l=0.45u     ; beats xshift_pb in the same ratio
+xshift_pa shift_a shift_b VDDA VDDA sg13_hv_pmos w=0.45u l=1.2u     ; its rise ends the evaluation, so half again wider
+xshift_pb shift_b shift_a VDDA VDDA sg13_hv_pmos w=0.3u l=1.2u     ; weak, small node charge
 xdrive_p reset_gate shift_a VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u     ; about 6 fF in 0.2 ns
 xdrive_n reset_gate shift_a VSS VSS sg13_hv_nmos w=0.3u l=1u     ; weak, see above
 
 * STRONGARM LATCH
 * The tail conducts only once reset_gate has turned the precharge off, and the
-* foot stops it as soon as the clock falls.
+* foot stops it as soon as the clock falls. The side that held its latch node
+* recharges its inner node only once the other latch node is back up, so a short
+* precharge leans each decision towards the opposite of the last one; at the slow
+* corner reset_gate is low for only 2.6 ns, hence the wider precharge devices.
 xarm_tail arm_tail reset_gate arm_foot VSS sg13_hv_nmos w=0.8u l=0.45u     ; small gate load on reset_gate
 xarm_foot arm_foot clk_d VSS VSS sg13_hv_nmos w=1.5u l=0.45u     ; VDDD gate, keeps the stack fast
 xarm_in_p arm_x_p pre_p arm_tail VSS sg13_hv_nmos w=1.5u l=1u     ; 1.5 um2, offset divided by the preamplifier gain
@@ -57,8 +60,8 @@ xarm_cn_p latch_p latch_n arm_x_p VSS sg13_hv_nmos w=0.6u l=0.45u     ; small, k
 xarm_cn_n latch_n latch_p arm_x_n VSS sg13_hv_nmos w=0.6u l=0.45u     ; matches xarm_cn_p
 xarm_cp_p latch_p latch_n VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u     ; minimum, only restores the winner
 xarm_cp_n latch_n latch_p VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u     ; matches xarm_cp_p
-xarm_pre_p latch_p reset_gate VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u     ; minimum, 5 ns to precharge
-xarm_pre_n latch_n reset_gate VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u     ; matches xarm_pre_p
+xarm_pre_p latch_p reset_gate VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u     ; twice the minimum for the 2.6 ns precharge at slow, see above
+xarm_pre_n latch_n reset_gate VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u     ; matches xarm_pre_p
 
 * LATCH BUFFERS
 * Equal loads on both latch nodes whatever the state of the SR latch, which

@@ -76,8 +76,8 @@ Review of the first cut
    * - 10
      - The controller took a fixed 2 clocks of comparator lag off COUNT, but the counts fit 2.3 to 2.7 clocks, and a crossing at a reference step is decided at the first edge after the step, so the same subtraction moved every step crossing by one count. The latch kicked the preamplifier outputs by about 1 V, and they recovered with a 25 ns time constant.
      - major
-     - COUNT carries the synchroniser latency only. The reading is I = G / (COUNT - 0.5 - L), with the lag L from the comparator bench at 1.5 and 3 mV/ns, and each residual within 0.5 clock at every corner.
-     - convert rows at fast; late_frame bench, whose rows are not met on the drawn comparator; the lag rows of the comparator bench at every corner are not built yet (signoff/pending)
+     - COUNT carries the synchroniser latency only. The reading is I = G / (COUNT - 0.5 - L). The lag bench measures the lag on the extracted front end's own 1.5 and 3 mV/ns ramps (300 and 600 nA) at every corner, and L = 2.29 clocks is the middle of its six means. The preamplifier's loads are 40% lower at 70% more tail current, because their rhigh corners had spread the lag over 1.5 clocks; it is now 0.75 clock.
+     - rows comparator_lag_300n and comparator_lag_600n (lag bench, residual within 0.5 clock at every corner); convert rows at every corner; late_frame rows
    * - 11
      - The 20 pF damping capacitor was one MIM of 13,225 um2, above the kit's 5,625 um2 for one device.
      - blocker

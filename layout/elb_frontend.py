@@ -557,7 +557,8 @@ POWER = {"VSS": 0.6, "VDDA": 0.6, "VDDD": 0.6}
 # CHANNEL TRACKS
 # Bottom to top in each band. VINT keeps an empty slot on each side of it before its
 # VSS shields, which roughly halved its coupling to them. The follower outputs and the
-# preamplifier outputs never take neighbouring tracks.
+# preamplifier outputs never take neighbouring tracks, and nbias keeps an empty track
+# off each preamplifier output, whose capacitance sets the comparator's lag.
 BANDS = [
     Band(["VSS", "WE", "gate", "VDDA"]
          + slots(local("bn", "fa", "xa", "cn", "cp", "xb", "fb"),
@@ -565,7 +566,8 @@ BANDS = [
          + ["VSS/1", "spacer/1", "vint", "spacer/2", "VSS/2"], POWER),
     Band(["VSS", "VDDA", "gate"]
          + slots(local("xa", "pa", "xb", "cp", "IB_OTA", "tail", "cn", "pb"),
-                 [CMP + name for name in ("follow_p", "casc_p", "tail", "casc_n", "follow_n", "pre_p", "nbias", "pre_n")]),
+                 [CMP + name for name in ("follow_p", "casc_p", "tail", "casc_n", "follow_n", "pre_p")]
+                 + ["spacer/8", CMP + "nbias", "spacer/9", CMP + "pre_n"]),
          POWER),
     Band(["VSS"]
          + [("WE", CMP + "arm_x_p", CMP + "gate_mid"),

@@ -14,8 +14,8 @@ HOLD_LEAD = 100
 SYNC_LATENCY = 2
 
 # Mean clocks by which a ramp crossing is decided after VINT meets VREF: the middle of the lag bench's six
-# means on the extracted front end (300 and 600 nA at tt, slow and fast: 2.04 to 2.91 clocks)
-COMPARATOR_LAG_CLOCKS = 2.48
+# means on the extracted front end (300 and 600 nA at tt, slow and fast: 1.91 to 2.66 clocks)
+COMPARATOR_LAG_CLOCKS = 2.29
 
 # DAC levels
 V0 = 1.000

@@ -145,13 +145,23 @@ VINT stays within 0.3 mV of its preset until the step (fast, scratch run with VI
 ## Offset of the drawn comparator
 The cause was the latch's wiring. A scratch deck of the front end alone (ideal reset level and bias, 4 nA into the electrode, VINT falling at 20 mV/us past VREF = 1.995 V, tt, `signoff sim` on the extracted front end) decided 10.8 mV past the crossing, where the schematic decides 0.13 mV past it at half that slope. In the extracted netlist reset_gate coupled 2.21 fF into latch_n and 0.67 fF into latch_p, and set, the buffer output of latch_n, ran between the two latch tracks and coupled 1.75 fF into latch_p. When reset_gate rises to start an evaluation, the precharge PMOS turns off while it still has a volt to go, so a femtofarad of difference leaves the two latch nodes tens of millivolts apart at the start of the race, which is several millivolts at the comparator's input after the preamplifier's gain of ten.
 
-Three layout changes fixed it. latch_p and latch_n now run between two VSS tracks, with set and set_b below the lower one and reset_gate above the upper one. The n side of the latch (its input, precharge and cross-coupled devices and its buffer) is drawn as the mirror image of the p side, and the foot is mirrored too, so that the clock stub of the foot faces the reset_gate stub of the tail rather than the preamplifier output pre_n (0.44 fF from clk_d before). The buffers stand 2 um off their outer neighbours. The latch nodes now differ by 0.14 fF towards reset_gate and 0.15 fF towards set. With the shifter and preamplifier changes below, the same scratch deck decides 0.58 mV past the crossing at tt, 0.29 mV at slow and 1.26 mV at fast, of which about 0.5 mV is the lag at that slope, and the late-frame bench at tt counts 3 clocks after the step at the carry and 4 at the extension (`signoff sim`, extracted front end), against the 15 allowed.
+Three layout changes fixed it. latch_p and latch_n now run between two VSS tracks, with set and set_b below the lower one and reset_gate above the upper one. The n side of the latch (its input, precharge and cross-coupled devices and its buffer) is drawn as the mirror image of the p side, and the foot is mirrored too, so that the clock stub of the foot faces the reset_gate stub of the tail rather than the preamplifier output pre_n (0.44 fF from clk_d before). The buffers stand 2 um off their outer neighbours. The latch nodes now differ by 0.14 fF towards reset_gate and 0.15 fF towards set. With the first shifter and preamplifier changes below (2/0.45 um pull-downs, 273 kOhm loads), the same scratch deck decided 0.58 mV past the crossing at tt, 0.29 mV at slow and 1.26 mV at fast, of which about 0.5 mV is the lag at that slope, and the late-frame bench at tt counted 3 clocks after the step at the carry and 4 at the extension (`signoff sim`, extracted front end), against the 15 allowed. The scratch deck was not run again on the final comparator; the late-frame figures of the final one are in the section on the slow corner below.
 
 ## Level shift of the clock at the slow corner
-The first lag bench (front end alone, extracted, `signoff sim` at tt, slow and fast) made no decision at all at slow. Written out, reset_gate followed the clock by half a period and then stayed above 2.5 V: the shifter's 1/0.45 um pull-downs, with their gates at VDDD 1.08 V, no longer overcame the cross-coupled PMOS against the 10 fF of wiring on shift_a and shift_b, and both nodes hung near mid-supply. The pull-downs are now 2/0.45 um. At slow reset_gate then rises 2 ns after the clock and falls 4 ns after it, which leaves the latch 2.6 ns to precharge, and it does within 2 ns. With the latch shields beside it, reset_gate had carried 14 fF and failed the same way; it now keeps an empty track off its shield (11.2 fF).
+The first lag bench (front end alone, extracted, `signoff sim` at tt, slow and fast) made no decision at all at slow. Written out, reset_gate followed the clock by half a period and then stayed above 2.5 V: the shifter's 1/0.45 um pull-downs, with their gates at VDDD 1.08 V, no longer overcame the cross-coupled PMOS against the 10 fF of wiring on shift_a and shift_b, and both nodes hung near mid-supply. The pull-downs became 2/0.45 um. At slow reset_gate then rose 2 ns after the clock and fell 4 ns after it, which left the latch 2.6 ns to precharge (see the section on the slow corner below for what that did). With the latch shields beside it, reset_gate had carried 14 fF and failed the same way; it now keeps an empty track off its shield (11.2 fF).
 
 ## Lag over the corners
-The lag bench runs the front end alone (extracted, every corner) with 300 and 600 nA into the electrode, so VINT falls through VREF = 1.5 V at the slopes of those currents, and takes the mean of (deciding edge - crossing) over eight clock phases, less half a clock. The first design gave 2.43 to 3.97 clocks: 3.06 and 2.77 at tt, 3.97 and 3.70 at slow, 2.82 and 2.43 at fast (300 and 600 nA). A run that timed each stage at tt, slow and fast (one clock phase each) put about 12 to 15 ns in the VINT follower at every corner and 13 to 27.5 ns in the preamplifier, fast to slow: its 410 kOhm rhigh loads move by -25% to +25% over the resistor corners (1020 to 1700 Ohm a square), and the capacitance of its outputs with them. The preamplifier now runs a 3.3 uA tail into 273 kOhm loads, which keeps its gain and cuts its time constant by a third, for 1.1 uA more. The lag is then 2.54 and 2.25 clocks at tt, 2.91 and 2.78 at slow, 2.40 and 2.04 at fast. The reading takes L = 2.48 clocks, the middle of that range, so the residuals lie between -0.44 and +0.43 clock, within the half clock that the architecture allows each slope.
+The lag bench runs the front end alone (extracted, every corner) with 300 and 600 nA into the electrode, so VINT falls through VREF = 1.5 V at the slopes of those currents, and takes the mean of (deciding edge - crossing) over eight clock phases, less half a clock. The first design gave 2.43 to 3.97 clocks: 3.06 and 2.77 at tt, 3.97 and 3.70 at slow, 2.82 and 2.43 at fast (300 and 600 nA). A run that timed each stage at tt, slow and fast (one clock phase each) put about 12 to 15 ns in the VINT follower at every corner and 13 to 27.5 ns in the preamplifier, fast to slow: its 410 kOhm rhigh loads move by -25% to +25% over the resistor corners (1020 to 1700 Ohm a square), and the capacitance of its outputs with them.
+
+Attempts, each on the lag bench at the three corners (`signoff sim`, extracted front end):
+1. A 3.3 uA tail into 273 kOhm, the same gain with a third less time constant: 2.04 to 2.91 clocks, a spread of 0.87.
+2. Wider precharge devices for the late-frame fault below raised it to 2.04 to 3.03 clocks (0.99).
+3. A 3.75 uA tail into 240 kOhm, and an empty track each side of nbias, which had run between the two preamplifier outputs (their wiring fell from 16.3 and 17.1 fF to 13.6 and 14.5 fF): 2.42 and 2.12 clocks at tt, 2.66 and 2.40 at slow, 2.28 and 1.91 at fast, a spread of 0.75.
+
+The reading takes L = 2.29 clocks, the middle of that range, so the residuals lie within 0.38 clock, inside the half clock that the architecture allows each slope. The preamplifier's 1.55 uA more brings the power bench to 268.3 uW at tt (`signoff sim`, extracted front end), 1.7 uW under the specification's 270 uW.
+
+## A held crossing decided early at the slow corner
+With the latch shields and the first two lag changes, the late-frame bench at slow decided the extension step 59 clocks early, while VINT was still held 2.07 mV above VREF at 2.13 V (`signoff sim`, extracted front end). A scratch copy that wrote the comparator's nodes out showed hundreds of identical clock cycles, each deciding VINT above VREF with 26 mV between the preamplifier outputs, and then one cycle, with the same inputs, that decided the other way. The StrongARM's inner node on the side whose latch node stayed high recharges only through the cross-coupled device, whose gate is the other latch node, so it recharges only once that node is back up. At slow reset_gate was low for 2.6 ns, the 0.3/0.4 um precharge devices had 5 ns in mind, and that inner node started each evaluation short of charge, which leans every decision towards the opposite of the last one. The precharge devices are now 0.6/0.4 um, and the shifter's pull-up that ends the evaluation is 0.45/1.2 um against a 3/0.45 um pull-down, so reset_gate falls sooner. The late-frame bench then counts 4 and 7 clocks after the step at tt, 3 and 5 at fast and 7 at the slow carry (`signoff sim`, extracted front end).
 
 ## Crossings of the ranges
 `make crossings` ran each block's shortest bench once at the four crossings (doc/crossings.md). The level shifter, DAC, sample-and-hold, reset buffer, injector, and the front end's loop, electrode and test-entry benches met every row at every crossing. The comparator's bench timed out at three crossings: that run shared the machine with a full `signoff run`, and the bench runs seven decks at once, so it needs a run of its own (signoff/pending).
