@@ -42,6 +42,7 @@ def report(results):
         "Written by `make crossings` (tools/crossings.py), which runs each block's shortest bench once at the",
         "crossings below and copies what `signoff sim` printed, failures too. The front end's benches simulate",
         "its extracted layout, the other blocks their schematics, as each line says. These runs are outside CI.",
+        "`python3 -m tools.crossings doc/crossings.md --bench NAME` runs one bench again and replaces only its section.",
         "",
         "| corner | conditions |",
         "|---|---|",
@@ -55,15 +56,38 @@ def report(results):
     return "\n".join(out).rstrip() + "\n"
 
 
+def sections(text):
+    """The report's text before the first bench, and each bench's section, by bench name."""
+    head, *parts = text.split("\n## ")
+    return head, {part.split(" ", 1)[0]: "## " + part for part in parts}
+
+
+def merge(old_text, new_text, benches):
+    """The old report with the sections of the given benches taken from the new one."""
+    _, old = sections(old_text)
+    head, new = sections(new_text)
+    missing = [bench for bench in BENCHES if bench not in benches and bench not in old]
+    if missing:
+        raise ValueError(f"the old report has no section for {', '.join(missing)}")
+    kept = [new[bench] if bench in benches else old[bench] for bench in BENCHES]
+    return "\n".join([head.rstrip() + "\n"] + [part.rstrip() + "\n" for part in kept])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=Path)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--bench", action="append", choices=sorted(BENCHES),
+                        help="run only this bench, again, and keep the other benches' sections of the report")
     arguments = parser.parse_args(argv)
-    pairs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    benches = arguments.bench or list(BENCHES)
+    pairs = [(bench, corner) for bench in benches for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(lambda pair: run(*pair), pairs))
-    arguments.output.write_text(report(results))
+    text = report(results)
+    if arguments.bench:
+        text = merge(arguments.output.read_text(), text, benches)
+    arguments.output.write_text(text)
     failed = [f"{bench} at {corner}" for bench, corner, code, _ in results if code != 0]
     if failed:
         print("crossings that did not run cleanly: " + ", ".join(failed), file=sys.stderr)

@@ -3,6 +3,7 @@
 Written by `make crossings` (tools/crossings.py), which runs each block's shortest bench once at the
 crossings below and copies what `signoff sim` printed, failures too. The front end's benches simulate
 its extracted layout, the other blocks their schematics, as each line says. These runs are outside CI.
+`python3 -m tools.crossings doc/crossings.md --bench NAME` runs one bench again and replaces only its section.
 
 | corner | conditions |
 |---|---|
@@ -44,7 +45,6 @@ level_up fast_slow_passives: out_rise_s=2.5936e-10, out_fall_s=7.2074e-10, outb_
 row level_up_delay, met on the schematic: 0.7586842 ns (at most 2) at fast_slow_passives
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_inv_2, elb_level_up; runs in build/signoff/crossings/level_up_fast_slow_passives/spec
 ```
-
 
 ## dac (elb_dac)
 
@@ -96,7 +96,6 @@ row dac_supply_span, met on the schematic: 0.0208944 nA (at most 10) at fast_slo
 Not a sign-off. Schematic of elb_bias, elb_dac, elb_sample_hold, elb_reset_buffer; runs in build/signoff/crossings/dac_fast_slow_passives/spec
 ```
 
-
 ## sample_hold (elb_sample_hold)
 
 slow_cold_high (ran):
@@ -134,7 +133,6 @@ row sample_hold_pedestal, met on the schematic: 0.209 mV (at most 0.9) at fast_s
 row sample_hold_droop, met on the schematic: 0.001 mV (at most 0.36) at fast_slow_passives
 Not a sign-off. Schematic of elb_bias, elb_dac, elb_sample_hold; runs in build/signoff/crossings/sample_hold_fast_slow_passives/spec
 ```
-
 
 ## reset_buffer (elb_reset_buffer)
 
@@ -190,7 +188,6 @@ row reset_buffer_supply, met on the schematic: 4.14724 uA (at most 8) at fast_sl
 Not a sign-off. Schematic of elb_bias, elb_dac, elb_reset_buffer; runs in build/signoff/crossings/reset_buffer_fast_slow_passives/spec
 ```
 
-
 ## injector (elb_injector)
 
 slow_cold_high (ran):
@@ -233,206 +230,202 @@ row injector_leak, met on the schematic: 2.61908 fA (at most 100) at fast_slow_p
 Not a sign-off. Schematic of elb_bias, elb_injector; runs in build/signoff/crossings/injector_fast_slow_passives/spec
 ```
 
-
 ## comparator (elb_comparator)
 
-slow_cold_high (exit 1):
+slow_cold_high (ran):
 
 ```
-comparator slow_cold_high: ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_cold_high/spec/comparator/slow_cold_high/run.log
-comparator slow_cold_high mismatch: 6 of 6 runs failed: ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_cold_high/spec/comparator/slow_cold_high_sample_1/run.log
-row comparator_delay, not measured: 1 of 1 runs gave no value: at slow_cold_high, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_cold_high/spec/comparator/slow_cold_high/run.log
-row comparator_offset, not measured: 6 of 6 runs gave no value: at slow_cold_high sample 1, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_cold_high/spec/comparator/slow_cold_high_sample_1/run.log
-row comparator_kickback, not measured: 1 of 1 runs gave no value: at slow_cold_high, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_cold_high/spec/comparator/slow_cold_high/run.log
-row comparator_load, not measured: 1 of 1 runs gave no value: at slow_cold_high, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_cold_high/spec/comparator/slow_cold_high/run.log
+comparator slow_cold_high: rise_1v0_s=1.3364e-09, fall_1v0_s=1.3317e-09, rise_1v9_s=1.345e-09, fall_1v9_s=1.3309e-09, delay_rise_1v0_ns=1.3364, delay_fall_1v0_ns=1.3317, delay_rise_1v9_ns=1.345, delay_fall_1v9_ns=1.3309, delay_ns=1.345, vdda_clocked_a=-2.2829e-05, inn_max_v=1.9104, inn_min_v=1.9094, inn_avg_v=1.91, supply_ua=22.829, kickback_mv=0.584, down_inn_v=1.4995, down_inp_v=1.5, up_inn_v=1.5003, up_inp_v=1.5, offset_mv=0.0415, ramp_lag_ns=20.375, input_ff=7.8988
+comparator slow_cold_high mismatch: rise_1v0_s=1.3293e-09..1.3575e-09(sigma 1.03e-11), fall_1v0_s=1.3182e-09..1.3362e-09(sigma 7.1e-12), rise_1v9_s=1.3417e-09..1.3637e-09(sigma 8.28e-12), fall_1v9_s=1.3175e-09..1.3354e-09(sigma 7.18e-12), delay_rise_1v0_ns=1.3293..1.3575(sigma 0.0103), delay_fall_1v0_ns=1.3182..1.3362(sigma 0.0071), delay_rise_1v9_ns=1.3417..1.3637(sigma 0.00828), delay_fall_1v9_ns=1.3175..1.3354(sigma 0.00718), delay_ns=1.3417..1.3637(sigma 0.00828), vdda_clocked_a=-2.3413e-05..-2.2553e-05(sigma 2.87e-07), inn_max_v=1.9103..1.9107(sigma 0.000127), inn_min_v=1.9092..1.9095(sigma 0.000101), inn_avg_v=1.91..1.91(sigma 6.95e-06), supply_ua=22.553..23.413(sigma 0.287), kickback_mv=0.519..0.829(sigma 0.108), down_inn_v=1.4969..1.5007(sigma 0.00123), down_inp_v=1.4999..1.5(sigma 2.3e-05), up_inn_v=1.4977..1.5017(sigma 0.00129), up_inp_v=1.4999..1.5(sigma 1.77e-05), offset_mv=-1.21..2.6705(sigma 1.26), ramp_lag_ns=20.275..25.4(sigma 2.42), input_ff=7.8473..8.1114(sigma 0.0984)
+row comparator_delay, met on the schematic: 1.344994 ns (at most 5) at slow_cold_high
+row comparator_offset, met on the schematic: 1.258127 mV (at most 2) at slow_cold_high, sigma of 6 samples
+row comparator_kickback, met on the schematic: 0.584 mV (at most 1) at slow_cold_high
+row comparator_load, met on the schematic: 7.898841 fF (at most 25) at slow_cold_high
 Not a sign-off. Schematic of sg13g2_buf_2, elb_comparator, sg13g2_inv_1; runs in build/signoff/crossings/comparator_slow_cold_high/spec
 ```
 
 fast_hot_low (exit 1):
 
 ```
-comparator fast_hot_low: ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_fast_hot_low/spec/comparator/fast_hot_low/run.log
-comparator fast_hot_low mismatch: 6 of 6 runs failed: ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_fast_hot_low/spec/comparator/fast_hot_low_sample_1/run.log
-row comparator_delay, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_fast_hot_low/spec/comparator/fast_hot_low/run.log
-row comparator_offset, not measured: 6 of 6 runs gave no value: at fast_hot_low sample 1, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_fast_hot_low/spec/comparator/fast_hot_low_sample_1/run.log
-row comparator_kickback, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_fast_hot_low/spec/comparator/fast_hot_low/run.log
-row comparator_load, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_fast_hot_low/spec/comparator/fast_hot_low/run.log
+comparator fast_hot_low: rise_1v0_s=1.651e-09, fall_1v0_s=1.6352e-09, rise_1v9_s=1.6577e-09, fall_1v9_s=1.6339e-09, delay_rise_1v0_ns=1.651, delay_fall_1v0_ns=1.6352, delay_rise_1v9_ns=1.6577, delay_fall_1v9_ns=1.6339, delay_ns=1.6577, vdda_clocked_a=-2.1443e-05, inn_max_v=1.9102, inn_min_v=1.9098, inn_avg_v=1.91, supply_ua=21.443, kickback_mv=0.181, down_inn_v=1.4996, down_inp_v=1.5, up_inn_v=1.5002, up_inp_v=1.5, offset_mv=0.0485, ramp_lag_ns=15.375, input_ff=9.3832
+comparator fast_hot_low mismatch: rise_1v0_s=1.6319e-09..1.6811e-09(sigma 1.73e-11), fall_1v0_s=1.6115e-09..1.6545e-09(sigma 1.6e-11), rise_1v9_s=1.6419e-09..1.6832e-09(sigma 1.46e-11), fall_1v9_s=1.6106e-09..1.6527e-09(sigma 1.57e-11), delay_rise_1v0_ns=1.6319..1.6811(sigma 0.0173), delay_fall_1v0_ns=1.6115..1.6545(sigma 0.016), delay_rise_1v9_ns=1.6419..1.6832(sigma 0.0146), delay_fall_1v9_ns=1.6106..1.6527(sigma 0.0157), delay_ns=1.6523..1.6832(sigma 0.012), vdda_clocked_a=-2.2041e-05..-2.115e-05(sigma 3.03e-07), inn_max_v=1.9102..1.9102(sigma 1.32e-05), inn_min_v=1.9097..1.9098(sigma 3.95e-05), inn_avg_v=1.91..1.91(sigma 1.05e-06), supply_ua=21.15..22.041(sigma 0.303), kickback_mv=0.164..0.279(sigma 0.0402), down_inn_v=1.496..1.5035(sigma 0.00247), down_inp_v=1.5..1.5(sigma 1.26e-06), up_inn_v=1.4968..1.504(sigma 0.0024), up_inp_v=1.5..1.5(sigma 1.47e-06), offset_mv=-3.766..3.553(sigma 2.44), ramp_lag_ns=14.55..20.325(sigma 2.83), input_ff=9.3154..9.6525(sigma 0.125)
+row comparator_delay, met on the schematic: 1.657687 ns (at most 5) at fast_hot_low
+row comparator_offset, missed on the schematic: 2.435105 mV (at most 2) at fast_hot_low, sigma of 6 samples
+row comparator_kickback, met on the schematic: 0.181 mV (at most 1) at fast_hot_low
+row comparator_load, met on the schematic: 9.383191 fF (at most 25) at fast_hot_low
 Not a sign-off. Schematic of sg13g2_buf_2, elb_comparator, sg13g2_inv_1; runs in build/signoff/crossings/comparator_fast_hot_low/spec
 ```
 
-slow_fast_passives (exit 1):
+slow_fast_passives (ran):
 
 ```
-comparator slow_fast_passives: ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_fast_passives/spec/comparator/slow_fast_passives/run.log
-comparator slow_fast_passives mismatch: 6 of 6 runs failed: ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_fast_passives/spec/comparator/slow_fast_passives_sample_1/run.log
-row comparator_delay, not measured: 1 of 1 runs gave no value: at slow_fast_passives, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_fast_passives/spec/comparator/slow_fast_passives/run.log
-row comparator_offset, not measured: 6 of 6 runs gave no value: at slow_fast_passives sample 1, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_fast_passives/spec/comparator/slow_fast_passives_sample_1/run.log
-row comparator_kickback, not measured: 1 of 1 runs gave no value: at slow_fast_passives, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_fast_passives/spec/comparator/slow_fast_passives/run.log
-row comparator_load, not measured: 1 of 1 runs gave no value: at slow_fast_passives, ngspice had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/crossings/comparator_slow_fast_passives/spec/comparator/slow_fast_passives/run.log
+comparator slow_fast_passives: rise_1v0_s=2.3144e-09, fall_1v0_s=2.1983e-09, rise_1v9_s=2.3257e-09, fall_1v9_s=2.1976e-09, delay_rise_1v0_ns=2.3144, delay_fall_1v0_ns=2.1983, delay_rise_1v9_ns=2.3257, delay_fall_1v9_ns=2.1976, delay_ns=2.3257, vdda_clocked_a=-2.1024e-05, inn_max_v=1.9101, inn_min_v=1.9099, inn_avg_v=1.91, supply_ua=21.024, kickback_mv=0.119, down_inn_v=1.4996, down_inp_v=1.5, up_inn_v=1.5003, up_inp_v=1.5, offset_mv=0.043, ramp_lag_ns=16.2, input_ff=7.9375
+comparator slow_fast_passives mismatch: rise_1v0_s=2.2935e-09..2.3559e-09(sigma 2.52e-11), fall_1v0_s=2.1666e-09..2.2225e-09(sigma 1.94e-11), rise_1v9_s=2.3064e-09..2.3615e-09(sigma 2.19e-11), fall_1v9_s=2.166e-09..2.2217e-09(sigma 1.93e-11), delay_rise_1v0_ns=2.2935..2.3559(sigma 0.0252), delay_fall_1v0_ns=2.1666..2.2225(sigma 0.0194), delay_rise_1v9_ns=2.3064..2.3615(sigma 0.0219), delay_fall_1v9_ns=2.166..2.2217(sigma 0.0193), delay_ns=2.3064..2.3615(sigma 0.0219), vdda_clocked_a=-2.1643e-05..-2.0722e-05(sigma 3.22e-07), inn_max_v=1.9101..1.9101(sigma 5.64e-06), inn_min_v=1.9099..1.9099(sigma 6.47e-06), inn_avg_v=1.91..1.91(sigma 4.08e-07), supply_ua=20.722..21.643(sigma 0.322), kickback_mv=0.113..0.127(sigma 0.00532), down_inn_v=1.4966..1.5022(sigma 0.00186), down_inp_v=1.5..1.5(sigma 7.53e-07), up_inn_v=1.4975..1.5031(sigma 0.00189), up_inp_v=1.5..1.5(sigma 7.53e-07), offset_mv=-2.6575..2.944(sigma 1.87), ramp_lag_ns=16.2..21.2(sigma 2.71), input_ff=7.8853..8.152(sigma 0.0992)
+row comparator_delay, met on the schematic: 2.325717 ns (at most 5) at slow_fast_passives
+row comparator_offset, met on the schematic: 1.87338 mV (at most 2) at slow_fast_passives, sigma of 6 samples
+row comparator_kickback, met on the schematic: 0.119 mV (at most 1) at slow_fast_passives
+row comparator_load, met on the schematic: 7.937485 fF (at most 25) at slow_fast_passives
 Not a sign-off. Schematic of sg13g2_buf_2, elb_comparator, sg13g2_inv_1; runs in build/signoff/crossings/comparator_slow_fast_passives/spec
 ```
 
 fast_slow_passives (ran):
 
 ```
-comparator fast_slow_passives: rise_1v0_s=1.1976e-09, fall_1v0_s=1.2083e-09, rise_1v9_s=1.206e-09, fall_1v9_s=1.207e-09, delay_rise_1v0_ns=1.1976, delay_fall_1v0_ns=1.2083, delay_rise_1v9_ns=1.206, delay_fall_1v9_ns=1.207, delay_ns=1.2083, vdda_clocked_a=-2.1079e-05, inn_max_v=1.9107, inn_min_v=1.9095, inn_avg_v=1.91, supply_ua=21.079, kickback_mv=0.692, down_inn_v=1.4998, down_inp_v=1.5, up_inn_v=1.5006, up_inp_v=1.5, offset_mv=-0.1315, ramp_lag_ns=20.025, input_ff=8.9296
-comparator fast_slow_passives mismatch: rise_1v0_s=1.1889e-09..1.2304e-09(sigma 1.64e-11), fall_1v0_s=1.189e-09..1.2173e-09(sigma 1.04e-11), rise_1v9_s=1.1961e-09..1.2367e-09(sigma 1.49e-11), fall_1v9_s=1.1879e-09..1.2156e-09(sigma 1.02e-11), delay_rise_1v0_ns=1.1889..1.2304(sigma 0.0164), delay_fall_1v0_ns=1.189..1.2173(sigma 0.0104), delay_rise_1v9_ns=1.1961..1.2367(sigma 0.0149), delay_fall_1v9_ns=1.1879..1.2156(sigma 0.0102), delay_ns=1.1961..1.2367(sigma 0.0144), vdda_clocked_a=-2.1349e-05..-2.0969e-05(sigma 1.38e-07), inn_max_v=1.9106..1.9112(sigma 0.000179), inn_min_v=1.9092..1.9095(sigma 0.000106), inn_avg_v=1.91..1.9101(sigma 9.5e-06), supply_ua=20.969..21.349(sigma 0.138), kickback_mv=0.609..1.1(sigma 0.17), down_inn_v=1.4968..1.5012(sigma 0.00144), down_inp_v=1.5..1.5001(sigma 6.16e-06), up_inn_v=1.4978..1.5022(sigma 0.00143), up_inp_v=1.5..1.5001(sigma 8.36e-06), offset_mv=-1.685..2.754(sigma 1.43), ramp_lag_ns=20.475..27.95(sigma 2.4), input_ff=8.8707..9.1656(sigma 0.109)
-row comparator_delay, met on the schematic: 1.208311 ns (at most 5) at fast_slow_passives
-row comparator_offset, met on the schematic: 1.434347 mV (at most 2) at fast_slow_passives, sigma of 6 samples
-row comparator_kickback, met on the schematic: 0.692 mV (at most 1) at fast_slow_passives
-row comparator_load, met on the schematic: 8.929574 fF (at most 25) at fast_slow_passives
+comparator fast_slow_passives: rise_1v0_s=1.1542e-09, fall_1v0_s=1.165e-09, rise_1v9_s=1.1593e-09, fall_1v9_s=1.164e-09, delay_rise_1v0_ns=1.1542, delay_fall_1v0_ns=1.165, delay_rise_1v9_ns=1.1593, delay_fall_1v9_ns=1.164, delay_ns=1.165, vdda_clocked_a=-2.4017e-05, inn_max_v=1.9107, inn_min_v=1.9091, inn_avg_v=1.91, supply_ua=24.017, kickback_mv=0.986, down_inn_v=1.4993, down_inp_v=1.4999, up_inn_v=1.5002, up_inp_v=1.4999, offset_mv=0.219, ramp_lag_ns=22.45, input_ff=9.3339
+comparator fast_slow_passives mismatch: rise_1v0_s=1.1456e-09..1.1778e-09(sigma 1.07e-11), fall_1v0_s=1.151e-09..1.1774e-09(sigma 1.01e-11), rise_1v9_s=1.1541e-09..1.1792e-09(sigma 8.61e-12), fall_1v9_s=1.1502e-09..1.1763e-09(sigma 1.01e-11), delay_rise_1v0_ns=1.1456..1.1778(sigma 0.0107), delay_fall_1v0_ns=1.151..1.1774(sigma 0.0101), delay_rise_1v9_ns=1.1541..1.1792(sigma 0.00861), delay_fall_1v9_ns=1.1502..1.1763(sigma 0.0101), delay_ns=1.1598..1.1792(sigma 0.00737), vdda_clocked_a=-2.4563e-05..-2.374e-05(sigma 2.76e-07), inn_max_v=1.9107..1.911(sigma 0.000121), inn_min_v=1.9089..1.9091(sigma 7.23e-05), inn_avg_v=1.91..1.9101(sigma 7.77e-06), supply_ua=23.74..24.563(sigma 0.276), kickback_mv=0.939..1.166(sigma 0.0799), down_inn_v=1.4963..1.5008(sigma 0.00146), down_inp_v=1.4999..1.4999(sigma 2.56e-05), up_inn_v=1.4971..1.5019(sigma 0.00156), up_inp_v=1.4999..1.5(sigma 2.47e-05), offset_mv=-1.4225..3.188(sigma 1.5), ramp_lag_ns=18.175..27.775(sigma 3.53), input_ff=9.267..9.6001(sigma 0.124)
+row comparator_delay, met on the schematic: 1.16503 ns (at most 5) at fast_slow_passives
+row comparator_offset, met on the schematic: 1.501988 mV (at most 2) at fast_slow_passives, sigma of 6 samples
+row comparator_kickback, met on the schematic: 0.986 mV (at most 1) at fast_slow_passives
+row comparator_load, met on the schematic: 9.333859 fF (at most 25) at fast_slow_passives
 Not a sign-off. Schematic of sg13g2_buf_2, elb_comparator, sg13g2_inv_1; runs in build/signoff/crossings/comparator_fast_slow_passives/spec
 ```
-
 
 ## loop (elb_frontend with elb_ota)
 
 slow_cold_high (ran):
 
 ```
-loop slow_cold_high vset=0.4: pm_20p_deg=16.847, ugf_20p_khz=1.055, pm_2n_deg=18.744, ugf_2n_khz=10.664, pm_600n_deg=84.092, ugf_600n_khz=435.32, pm_60n_deg=66.663, ugf_60n_khz=87.944, pm_open_120n_deg=74.752, ugf_open_120n_khz=338.54, pm_open_600n_deg=80.842, ugf_open_600n_khz=702.61
-loop slow_cold_high vset=0.7: pm_20p_deg=16.708, ugf_20p_khz=1.07, pm_2n_deg=18.932, ugf_2n_khz=10.807, pm_600n_deg=84.233, ugf_600n_khz=443.73, pm_60n_deg=67.013, ugf_60n_khz=89.615, pm_open_120n_deg=74.848, ugf_open_120n_khz=345.58, pm_open_600n_deg=80.931, ugf_open_600n_khz=717.19
-row loop_60n, met: 66.663 deg (at least 45) at slow_cold_high vset=0.4; 2 values from 66.663 to 67.013
+loop slow_cold_high vset=0.4: pm_20p_deg=16.847, ugf_20p_khz=1.055, pm_2n_deg=18.743, ugf_2n_khz=10.664, pm_600n_deg=84.092, ugf_600n_khz=435.33, pm_60n_deg=66.662, ugf_60n_khz=87.944, pm_open_120n_deg=74.749, ugf_open_120n_khz=338.53, pm_open_600n_deg=80.844, ugf_open_600n_khz=702.64
+loop slow_cold_high vset=0.7: pm_20p_deg=16.707, ugf_20p_khz=1.07, pm_2n_deg=18.931, ugf_2n_khz=10.806, pm_600n_deg=84.233, ugf_600n_khz=443.74, pm_60n_deg=67.012, ugf_60n_khz=89.615, pm_open_120n_deg=74.845, ugf_open_120n_khz=345.58, pm_open_600n_deg=80.933, ugf_open_600n_khz=717.22
+row loop_60n, met: 66.662 deg (at least 45) at slow_cold_high vset=0.4; 2 values from 66.662 to 67.012
 row loop_600n, met: 84.092 deg (at least 45) at slow_cold_high vset=0.4; 2 values from 84.092 to 84.233
-row loop_2n, measured: 18.744 deg (no limit) at slow_cold_high vset=0.4; 2 values from 18.744 to 18.932
-row loop_20p, measured: 16.847 deg (no limit) at slow_cold_high vset=0.4; 2 values from 16.708 to 16.847
-row loop_open_120n, met: 74.752 deg (at least 45) at slow_cold_high vset=0.4; 2 values from 74.752 to 74.848
-row loop_open_600n, met: 80.842 deg (at least 45) at slow_cold_high vset=0.4; 2 values from 80.842 to 80.931
+row loop_2n, measured: 18.743 deg (no limit) at slow_cold_high vset=0.4; 2 values from 18.743 to 18.931
+row loop_20p, measured: 16.847 deg (no limit) at slow_cold_high vset=0.4; 2 values from 16.707 to 16.847
+row loop_open_120n, met: 74.749 deg (at least 45) at slow_cold_high vset=0.4; 2 values from 74.749 to 74.845
+row loop_open_600n, met: 80.844 deg (at least 45) at slow_cold_high vset=0.4; 2 values from 80.844 to 80.933
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/loop_slow_cold_high/spec
 ```
 
 fast_hot_low (ran):
 
 ```
-loop fast_hot_low vset=0.4: pm_20p_deg=19.522, ugf_20p_khz=0.978, pm_2n_deg=17.421, ugf_2n_khz=9.819, pm_600n_deg=76.573, ugf_600n_khz=389.59, pm_60n_deg=60.315, ugf_60n_khz=77.821, pm_open_120n_deg=65.423, ugf_open_120n_khz=273.98, pm_open_600n_deg=69.857, ugf_open_600n_khz=635.2
-loop fast_hot_low vset=0.7: pm_20p_deg=19.291, ugf_20p_khz=0.997, pm_2n_deg=17.627, ugf_2n_khz=9.982, pm_600n_deg=76.617, ugf_600n_khz=398.35, pm_60n_deg=60.669, ugf_60n_khz=79.487, pm_open_120n_deg=65.58, ugf_open_120n_khz=280.39, pm_open_600n_deg=69.747, ugf_open_600n_khz=649.81
-row loop_60n, met: 60.315 deg (at least 45) at fast_hot_low vset=0.4; 2 values from 60.315 to 60.669
-row loop_600n, met: 76.573 deg (at least 45) at fast_hot_low vset=0.4; 2 values from 76.573 to 76.617
+loop fast_hot_low vset=0.4: pm_20p_deg=19.522, ugf_20p_khz=0.978, pm_2n_deg=17.421, ugf_2n_khz=9.819, pm_600n_deg=76.571, ugf_600n_khz=389.59, pm_60n_deg=60.314, ugf_60n_khz=77.821, pm_open_120n_deg=65.419, ugf_open_120n_khz=273.98, pm_open_600n_deg=69.856, ugf_open_600n_khz=635.23
+loop fast_hot_low vset=0.7: pm_20p_deg=19.291, ugf_20p_khz=0.997, pm_2n_deg=17.627, ugf_2n_khz=9.982, pm_600n_deg=76.616, ugf_600n_khz=398.35, pm_60n_deg=60.668, ugf_60n_khz=79.487, pm_open_120n_deg=65.576, ugf_open_120n_khz=280.38, pm_open_600n_deg=69.746, ugf_open_600n_khz=649.84
+row loop_60n, met: 60.314 deg (at least 45) at fast_hot_low vset=0.4; 2 values from 60.314 to 60.668
+row loop_600n, met: 76.571 deg (at least 45) at fast_hot_low vset=0.4; 2 values from 76.571 to 76.616
 row loop_2n, measured: 17.421 deg (no limit) at fast_hot_low vset=0.4; 2 values from 17.421 to 17.627
 row loop_20p, measured: 19.522 deg (no limit) at fast_hot_low vset=0.4; 2 values from 19.291 to 19.522
-row loop_open_120n, met: 65.423 deg (at least 45) at fast_hot_low vset=0.4; 2 values from 65.423 to 65.58
-row loop_open_600n, met: 69.747 deg (at least 45) at fast_hot_low vset=0.7; 2 values from 69.747 to 69.857
+row loop_open_120n, met: 65.419 deg (at least 45) at fast_hot_low vset=0.4; 2 values from 65.419 to 65.576
+row loop_open_600n, met: 69.746 deg (at least 45) at fast_hot_low vset=0.7; 2 values from 69.746 to 69.856
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/loop_fast_hot_low/spec
 ```
 
 slow_fast_passives (ran):
 
 ```
-loop slow_fast_passives vset=0.4: pm_20p_deg=18.848, ugf_20p_khz=1.19, pm_2n_deg=20.526, ugf_2n_khz=12.055, pm_600n_deg=78.056, ugf_600n_khz=507.92, pm_60n_deg=65.331, ugf_60n_khz=104.37, pm_open_120n_deg=68.244, ugf_open_120n_khz=363.2, pm_open_600n_deg=71.543, ugf_open_600n_khz=790.65
-loop slow_fast_passives vset=0.7: pm_20p_deg=18.688, ugf_20p_khz=1.207, pm_2n_deg=20.733, ugf_2n_khz=12.217, pm_600n_deg=78.107, ugf_600n_khz=517.39, pm_60n_deg=65.608, ugf_60n_khz=106.3, pm_open_120n_deg=68.323, ugf_open_120n_khz=370.43, pm_open_600n_deg=71.492, ugf_open_600n_khz=805.99
-row loop_60n, met: 65.331 deg (at least 45) at slow_fast_passives vset=0.4; 2 values from 65.331 to 65.608
-row loop_600n, met: 78.056 deg (at least 45) at slow_fast_passives vset=0.4; 2 values from 78.056 to 78.107
-row loop_2n, measured: 20.526 deg (no limit) at slow_fast_passives vset=0.4; 2 values from 20.526 to 20.733
+loop slow_fast_passives vset=0.4: pm_20p_deg=18.848, ugf_20p_khz=1.19, pm_2n_deg=20.526, ugf_2n_khz=12.055, pm_600n_deg=78.055, ugf_600n_khz=507.93, pm_60n_deg=65.33, ugf_60n_khz=104.37, pm_open_120n_deg=68.241, ugf_open_120n_khz=363.19, pm_open_600n_deg=71.543, ugf_open_600n_khz=790.69
+loop slow_fast_passives vset=0.7: pm_20p_deg=18.688, ugf_20p_khz=1.207, pm_2n_deg=20.732, ugf_2n_khz=12.217, pm_600n_deg=78.106, ugf_600n_khz=517.4, pm_60n_deg=65.606, ugf_60n_khz=106.3, pm_open_120n_deg=68.319, ugf_open_120n_khz=370.42, pm_open_600n_deg=71.491, ugf_open_600n_khz=806.03
+row loop_60n, met: 65.33 deg (at least 45) at slow_fast_passives vset=0.4; 2 values from 65.33 to 65.606
+row loop_600n, met: 78.055 deg (at least 45) at slow_fast_passives vset=0.4; 2 values from 78.055 to 78.106
+row loop_2n, measured: 20.526 deg (no limit) at slow_fast_passives vset=0.4; 2 values from 20.526 to 20.732
 row loop_20p, measured: 18.848 deg (no limit) at slow_fast_passives vset=0.4; 2 values from 18.688 to 18.848
-row loop_open_120n, met: 68.244 deg (at least 45) at slow_fast_passives vset=0.4; 2 values from 68.244 to 68.323
-row loop_open_600n, met: 71.492 deg (at least 45) at slow_fast_passives vset=0.7; 2 values from 71.492 to 71.543
+row loop_open_120n, met: 68.241 deg (at least 45) at slow_fast_passives vset=0.4; 2 values from 68.241 to 68.319
+row loop_open_600n, met: 71.491 deg (at least 45) at slow_fast_passives vset=0.7; 2 values from 71.491 to 71.543
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/loop_slow_fast_passives/spec
 ```
 
 fast_slow_passives (ran):
 
 ```
-loop fast_slow_passives vset=0.4: pm_20p_deg=17.48, ugf_20p_khz=0.867, pm_2n_deg=15.891, ugf_2n_khz=8.705, pm_600n_deg=81.566, ugf_600n_khz=333.06, pm_60n_deg=60.444, ugf_60n_khz=65.428, pm_open_120n_deg=72.067, ugf_open_120n_khz=254.53, pm_open_600n_deg=77.873, ugf_open_600n_khz=563.69
-loop fast_slow_passives vset=0.7: pm_20p_deg=17.267, ugf_20p_khz=0.884, pm_2n_deg=16.085, ugf_2n_khz=8.85, pm_600n_deg=81.69, ugf_600n_khz=340.73, pm_60n_deg=60.888, ugf_60n_khz=66.839, pm_open_120n_deg=72.205, ugf_open_120n_khz=260.8, pm_open_600n_deg=77.894, ugf_open_600n_khz=577.2
-row loop_60n, met: 60.444 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 60.444 to 60.888
-row loop_600n, met: 81.566 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 81.566 to 81.69
-row loop_2n, measured: 15.891 deg (no limit) at fast_slow_passives vset=0.4; 2 values from 15.891 to 16.085
+loop fast_slow_passives vset=0.4: pm_20p_deg=17.48, ugf_20p_khz=0.867, pm_2n_deg=15.89, ugf_2n_khz=8.705, pm_600n_deg=81.565, ugf_600n_khz=333.06, pm_60n_deg=60.443, ugf_60n_khz=65.428, pm_open_120n_deg=72.064, ugf_open_120n_khz=254.53, pm_open_600n_deg=77.874, ugf_open_600n_khz=563.71
+loop fast_slow_passives vset=0.7: pm_20p_deg=17.267, ugf_20p_khz=0.884, pm_2n_deg=16.085, ugf_2n_khz=8.85, pm_600n_deg=81.689, ugf_600n_khz=340.74, pm_60n_deg=60.887, ugf_60n_khz=66.839, pm_open_120n_deg=72.203, ugf_open_120n_khz=260.8, pm_open_600n_deg=77.895, ugf_open_600n_khz=577.22
+row loop_60n, met: 60.443 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 60.443 to 60.887
+row loop_600n, met: 81.565 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 81.565 to 81.689
+row loop_2n, measured: 15.89 deg (no limit) at fast_slow_passives vset=0.4; 2 values from 15.89 to 16.085
 row loop_20p, measured: 17.48 deg (no limit) at fast_slow_passives vset=0.4; 2 values from 17.267 to 17.48
-row loop_open_120n, met: 72.067 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 72.067 to 72.205
-row loop_open_600n, met: 77.873 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 77.873 to 77.894
+row loop_open_120n, met: 72.064 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 72.064 to 72.203
+row loop_open_600n, met: 77.874 deg (at least 45) at fast_slow_passives vset=0.4; 2 values from 77.874 to 77.895
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/loop_fast_slow_passives/spec
 ```
-
 
 ## electrode (elb_frontend with elb_bias)
 
 slow_cold_high (ran):
 
 ```
-electrode slow_cold_high vset=0.4: shift_mv=-2.0249e-05, offset_mv=1.172e-05, gate_20p_v=0.7993, gate_600n_v=1.1163, extra_a=8.2704e-09, we_peak_v=0.40097, we_start_v=0.4, supply_step_pct=8.2704, supply_step_we_mv=0.9732
-electrode slow_cold_high vset=0.7: shift_mv=-4.9854e-05, offset_mv=-2.463e-05, gate_20p_v=1.1854, gate_600n_v=1.4952, extra_a=8.2982e-09, we_peak_v=0.70099, we_start_v=0.7, supply_step_pct=8.2982, supply_step_we_mv=0.9933
-electrode slow_cold_high mismatch: shift_mv=-0.00048714..0.00043941(sigma 0.000272), offset_mv=-4.9195..4.1161(sigma 2.19), gate_20p_v=1.1789..1.1906(sigma 0.0027), gate_600n_v=1.4888..1.5004(sigma 0.00266), extra_a=8.1289e-09..8.448e-09(sigma 6.93e-11), we_peak_v=0.69607..0.70511(sigma 0.00219), we_start_v=0.69508..0.70412(sigma 0.00219), supply_step_pct=8.1289..8.448(sigma 0.0693), supply_step_we_mv=0.988..0.9976(sigma 0.00243)
-row electrode_shift, met: -4.985391e-05 mV (at least -1, at most 1) at slow_cold_high vset=0.7; 2 values from -4.9854e-05 to -2.0249e-05
-row electrode_offset, measured: -6.854559 mV (no limit) at slow_cold_high, 3sigma of 30 samples; 2 values from -6.8546 to 6.2673
+electrode slow_cold_high vset=0.4: shift_mv=-2.0249e-05, offset_mv=1.172e-05, gate_20p_v=0.7993, gate_600n_v=1.1163, extra_a=8.2699e-09, we_peak_v=0.40097, we_start_v=0.4, supply_step_pct=8.2699, supply_step_we_mv=0.9729
+electrode slow_cold_high vset=0.7: shift_mv=-4.9854e-05, offset_mv=-2.463e-05, gate_20p_v=1.1854, gate_600n_v=1.4952, extra_a=8.2978e-09, we_peak_v=0.70099, we_start_v=0.7, supply_step_pct=8.2978, supply_step_we_mv=0.993
+electrode slow_cold_high mismatch: shift_mv=-0.00050632..0.00045996(sigma 0.000319), offset_mv=-4.133..2.5698(sigma 1.66), gate_20p_v=1.1791..1.1891(sigma 0.00208), gate_600n_v=1.489..1.4988(sigma 0.00205), extra_a=8.1896e-09..8.3805e-09(sigma 5.93e-11), we_peak_v=0.69686..0.70356(sigma 0.00166), we_start_v=0.69587..0.70257(sigma 0.00166), supply_step_pct=8.1896..8.3805(sigma 0.0593), supply_step_we_mv=0.9894..0.9961(sigma 0.00186)
+row electrode_shift, met: -4.985379e-05 mV (at least -1, at most 1) at slow_cold_high vset=0.7; 2 values from -4.9854e-05 to -2.0249e-05
+row electrode_offset, measured: -5.116971 mV (no limit) at slow_cold_high, 3sigma of 30 samples; 2 values from -5.117 to 4.8373
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/electrode_slow_cold_high/spec
 ```
 
 fast_hot_low (ran):
 
 ```
-electrode fast_hot_low vset=0.4: shift_mv=-1.2853e-05, offset_mv=1.2744e-05, gate_20p_v=0.54794, gate_600n_v=0.94765, extra_a=7.9011e-09, we_peak_v=0.40078, we_start_v=0.4, supply_step_pct=7.9011, supply_step_we_mv=0.7811
-electrode fast_hot_low vset=0.7: shift_mv=-2.953e-05, offset_mv=-1.0829e-05, gate_20p_v=0.93804, gate_600n_v=1.3263, extra_a=7.956e-09, we_peak_v=0.7008, we_start_v=0.7, supply_step_pct=7.956, supply_step_we_mv=0.8012
-electrode fast_hot_low mismatch: shift_mv=-0.00048637..0.00042309(sigma 0.000271), offset_mv=-5.1569..4.3454(sigma 2.3), gate_20p_v=0.9312..0.94348(sigma 0.00285), gate_600n_v=1.3196..1.3316(sigma 0.00278), extra_a=7.82e-09..8.0779e-09(sigma 5.62e-11), we_peak_v=0.69564..0.70515(sigma 0.0023), we_start_v=0.69484..0.70435(sigma 0.0023), supply_step_pct=7.82..8.0779(sigma 0.0562), supply_step_we_mv=0.7979..0.8041(sigma 0.00153)
-row electrode_shift, met: -2.953047e-05 mV (at least -1, at most 1) at fast_hot_low vset=0.7; 2 values from -2.953e-05 to -1.2853e-05
-row electrode_offset, measured: -7.198297 mV (no limit) at fast_hot_low, 3sigma of 30 samples; 2 values from -7.1983 to 6.5846
+electrode fast_hot_low vset=0.4: shift_mv=-1.2853e-05, offset_mv=1.2741e-05, gate_20p_v=0.54794, gate_600n_v=0.94765, extra_a=7.9006e-09, we_peak_v=0.40078, we_start_v=0.4, supply_step_pct=7.9006, supply_step_we_mv=0.7809
+electrode fast_hot_low vset=0.7: shift_mv=-2.9531e-05, offset_mv=-1.083e-05, gate_20p_v=0.93804, gate_600n_v=1.3263, extra_a=7.9555e-09, we_peak_v=0.7008, we_start_v=0.7, supply_step_pct=7.9555, supply_step_we_mv=0.801
+electrode fast_hot_low mismatch: shift_mv=-0.00047462..0.00038401(sigma 0.000246), offset_mv=-4.3114..2.6907(sigma 1.74), gate_20p_v=0.93155..0.94184(sigma 0.00218), gate_600n_v=1.3199..1.33(sigma 0.00213), extra_a=7.8695e-09..8.0205e-09(sigma 4.77e-11), we_peak_v=0.69649..0.70349(sigma 0.00174), we_start_v=0.69569..0.70269(sigma 0.00174), supply_step_pct=7.8695..8.0205(sigma 0.0477), supply_step_we_mv=0.7989..0.8032(sigma 0.00114)
+row electrode_shift, met: -2.953068e-05 mV (at least -1, at most 1) at fast_hot_low vset=0.7; 2 values from -2.9531e-05 to -1.2853e-05
+row electrode_offset, measured: -5.376745 mV (no limit) at fast_hot_low, 3sigma of 30 samples; 2 values from -5.3767 to 5.0647
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/electrode_fast_hot_low/spec
 ```
 
 slow_fast_passives (ran):
 
 ```
-electrode slow_fast_passives vset=0.4: shift_mv=-1.1527e-05, offset_mv=3.7843e-06, gate_20p_v=0.7993, gate_600n_v=1.1163, extra_a=7.2033e-09, we_peak_v=0.40094, we_start_v=0.4, supply_step_pct=7.2033, supply_step_we_mv=0.9393
-electrode slow_fast_passives vset=0.7: shift_mv=-2.507e-05, offset_mv=-1.3069e-05, gate_20p_v=1.1854, gate_600n_v=1.4952, extra_a=7.2122e-09, we_peak_v=0.70096, we_start_v=0.7, supply_step_pct=7.2122, supply_step_we_mv=0.9591
-electrode slow_fast_passives mismatch: shift_mv=-0.00042082..0.00048203(sigma 0.000242), offset_mv=-4.9193..4.116(sigma 2.19), gate_20p_v=1.1789..1.1906(sigma 0.0027), gate_600n_v=1.4888..1.5004(sigma 0.00266), extra_a=7.0473e-09..7.3581e-09(sigma 6.75e-11), we_peak_v=0.69604..0.70508(sigma 0.00219), we_start_v=0.69508..0.70412(sigma 0.00219), supply_step_pct=7.0473..7.3581(sigma 0.0675), supply_step_we_mv=0.9542..0.9629(sigma 0.00223)
-row electrode_shift, met: -2.506989e-05 mV (at least -1, at most 1) at slow_fast_passives vset=0.7; 2 values from -2.507e-05 to -1.1527e-05
-row electrode_offset, measured: -6.854414 mV (no limit) at slow_fast_passives, 3sigma of 30 samples; 2 values from -6.8544 to 6.2671
+electrode slow_fast_passives vset=0.4: shift_mv=-1.1527e-05, offset_mv=3.7847e-06, gate_20p_v=0.7993, gate_600n_v=1.1163, extra_a=7.2029e-09, we_peak_v=0.40094, we_start_v=0.4, supply_step_pct=7.2029, supply_step_we_mv=0.939
+electrode slow_fast_passives vset=0.7: shift_mv=-2.507e-05, offset_mv=-1.3069e-05, gate_20p_v=1.1854, gate_600n_v=1.4952, extra_a=7.2117e-09, we_peak_v=0.70096, we_start_v=0.7, supply_step_pct=7.2117, supply_step_we_mv=0.9588
+electrode slow_fast_passives mismatch: shift_mv=-0.00045352..0.00047211(sigma 0.000295), offset_mv=-4.1328..2.5697(sigma 1.66), gate_20p_v=1.1792..1.1891(sigma 0.00208), gate_600n_v=1.489..1.4988(sigma 0.00205), extra_a=7.1078e-09..7.2923e-09(sigma 5.77e-11), we_peak_v=0.69683..0.70353(sigma 0.00166), we_start_v=0.69587..0.70257(sigma 0.00166), supply_step_pct=7.1078..7.2923(sigma 0.0577), supply_step_we_mv=0.9554..0.9619(sigma 0.00173)
+row electrode_shift, met: -2.507006e-05 mV (at least -1, at most 1) at slow_fast_passives vset=0.7; 2 values from -2.507e-05 to -1.1527e-05
+row electrode_offset, measured: -5.116693 mV (no limit) at slow_fast_passives, 3sigma of 30 samples; 2 values from -5.1167 to 4.837
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/electrode_slow_fast_passives/spec
 ```
 
 fast_slow_passives (ran):
 
 ```
-electrode fast_slow_passives vset=0.4: shift_mv=-8.0324e-05, offset_mv=0.00011848, gate_20p_v=0.54794, gate_600n_v=0.94765, extra_a=8.7751e-09, we_peak_v=0.40081, we_start_v=0.4, supply_step_pct=8.7751, supply_step_we_mv=0.8138
-electrode fast_slow_passives vset=0.7: shift_mv=-0.00021647, offset_mv=-6.9509e-05, gate_20p_v=0.93804, gate_600n_v=1.3263, extra_a=8.8558e-09, we_peak_v=0.70083, we_start_v=0.7, supply_step_pct=8.8558, supply_step_we_mv=0.8346
-electrode fast_slow_passives mismatch: shift_mv=-0.00061729..0.00034801(sigma 0.000293), offset_mv=-5.1567..4.3453(sigma 2.3), gate_20p_v=0.9312..0.94348(sigma 0.00285), gate_600n_v=1.3196..1.3316(sigma 0.00278), extra_a=8.7223e-09..8.9762e-09(sigma 5.52e-11), we_peak_v=0.69568..0.70518(sigma 0.0023), we_start_v=0.69484..0.70435(sigma 0.0023), supply_step_pct=8.7223..8.9762(sigma 0.0552), supply_step_we_mv=0.831..0.8377(sigma 0.00163)
-row electrode_shift, met: -0.0002164666 mV (at least -1, at most 1) at fast_slow_passives vset=0.7; 2 values from -0.00021647 to -8.0324e-05
-row electrode_offset, measured: -7.197635 mV (no limit) at fast_slow_passives, 3sigma of 30 samples; 2 values from -7.1976 to 6.5841
+electrode fast_slow_passives vset=0.4: shift_mv=-8.0324e-05, offset_mv=0.00011847, gate_20p_v=0.54794, gate_600n_v=0.94765, extra_a=8.7745e-09, we_peak_v=0.40081, we_start_v=0.4, supply_step_pct=8.7745, supply_step_we_mv=0.8136
+electrode fast_slow_passives vset=0.7: shift_mv=-0.00021647, offset_mv=-6.9511e-05, gate_20p_v=0.93804, gate_600n_v=1.3263, extra_a=8.8553e-09, we_peak_v=0.70083, we_start_v=0.7, supply_step_pct=8.8553, supply_step_we_mv=0.8344
+electrode fast_slow_passives mismatch: shift_mv=-0.00062714..0.0002967(sigma 0.000307), offset_mv=-4.3117..2.691(sigma 1.74), gate_20p_v=0.93155..0.94184(sigma 0.00218), gate_600n_v=1.3199..1.33(sigma 0.00213), extra_a=8.7696e-09..8.9192e-09(sigma 4.7e-11), we_peak_v=0.69652..0.70352(sigma 0.00174), we_start_v=0.69569..0.70269(sigma 0.00174), supply_step_pct=8.7696..8.9192(sigma 0.047), supply_step_we_mv=0.8322..0.8366(sigma 0.00119)
+row electrode_shift, met: -0.0002164669 mV (at least -1, at most 1) at fast_slow_passives vset=0.7; 2 values from -0.00021647 to -8.0324e-05
+row electrode_offset, measured: -5.37677 mV (no limit) at fast_slow_passives, 3sigma of 30 samples; 2 values from -5.3768 to 5.0648
 Not a sign-off. Configured netlists; runs in build/signoff/crossings/electrode_fast_slow_passives/spec
 ```
 
-
 ## test_entry (elb_frontend with elb_injector)
 
-slow_cold_high (ran):
+slow_cold_high (exit 1):
 
 ```
-test_entry slow_cold_high vset=0.4: we_entry_v=0.4, we_up_v=0.4, we_down_v=0.4, gate_floor_v=-3.0542e-10, entry_settle_us=132.65, code_up_settle_us=5.5416, code_down_settle_us=6.8295
-test_entry slow_cold_high vset=0.7: we_entry_v=0.7, we_up_v=0.7, we_down_v=0.7, gate_floor_v=4.0984e-08, entry_settle_us=77.381, code_up_settle_us=5.5449, code_down_settle_us=6.7629
-row test_entry_settle, met on the schematic: 132.654 us (at most 800) at slow_cold_high vset=0.4; 2 values from 77.381 to 132.65
-row test_code_up_settle, met on the schematic: 5.54485 us (at most 10) at slow_cold_high vset=0.7; 2 values from 5.5416 to 5.5449
-row test_code_down_settle, met on the schematic: 6.82953 us (at most 10) at slow_cold_high vset=0.4; 2 values from 6.7629 to 6.8295
+test_entry slow_cold_high vset=0.4: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/signoff/crossings/test_entry_slow_cold_high/spec/test_entry/slow_cold_high_vset_0.4/run.log
+test_entry slow_cold_high vset=0.7: we_entry_v=0.7, we_up_v=0.7, we_down_v=0.7, gate_floor_v=4.737e-08, entry_settle_us=80.165, code_up_settle_us=5.5448, code_down_settle_us=6.7629
+row test_entry_settle, not measured: 1 of 2 runs gave no value: at slow_cold_high vset=0.4, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/signoff/crossings/test_entry_slow_cold_high/spec/test_entry/slow_cold_high_vset_0.4/run.log
+row test_code_up_settle, not measured: 1 of 2 runs gave no value: at slow_cold_high vset=0.4, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/signoff/crossings/test_entry_slow_cold_high/spec/test_entry/slow_cold_high_vset_0.4/run.log
+row test_code_down_settle, not measured: 1 of 2 runs gave no value: at slow_cold_high vset=0.4, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/signoff/crossings/test_entry_slow_cold_high/spec/test_entry/slow_cold_high_vset_0.4/run.log
 Not a sign-off. Schematic of elb_bias, sg13g2_buf_2, sg13g2_inv_2, elb_level_up, elb_injector; runs in build/signoff/crossings/test_entry_slow_cold_high/spec
 ```
 
 fast_hot_low (ran):
 
 ```
-test_entry fast_hot_low vset=0.4: we_entry_v=0.4, we_up_v=0.4, we_down_v=0.4, gate_floor_v=0.27468, entry_settle_us=21.624, code_up_settle_us=6.0274, code_down_settle_us=6.3121
+test_entry fast_hot_low vset=0.4: we_entry_v=0.4, we_up_v=0.4, we_down_v=0.4, gate_floor_v=0.27467, entry_settle_us=21.626, code_up_settle_us=6.0272, code_down_settle_us=6.3123
 test_entry fast_hot_low vset=0.7: we_entry_v=0.7, we_up_v=0.7, we_down_v=0.7, gate_floor_v=0.69582, entry_settle_us=21.215, code_up_settle_us=5.9877, code_down_settle_us=6.2786
-row test_entry_settle, met on the schematic: 21.6242 us (at most 800) at fast_hot_low vset=0.4; 2 values from 21.215 to 21.624
-row test_code_up_settle, met on the schematic: 6.02741 us (at most 10) at fast_hot_low vset=0.4; 2 values from 5.9877 to 6.0274
-row test_code_down_settle, met on the schematic: 6.31215 us (at most 10) at fast_hot_low vset=0.4; 2 values from 6.2786 to 6.3121
+row test_entry_settle, met on the schematic: 21.6256 us (at most 800) at fast_hot_low vset=0.4; 2 values from 21.215 to 21.626
+row test_code_up_settle, met on the schematic: 6.02717 us (at most 10) at fast_hot_low vset=0.4; 2 values from 5.9877 to 6.0272
+row test_code_down_settle, met on the schematic: 6.31226 us (at most 10) at fast_hot_low vset=0.4; 2 values from 6.2786 to 6.3123
 Not a sign-off. Schematic of elb_bias, sg13g2_buf_2, sg13g2_inv_2, elb_level_up, elb_injector; runs in build/signoff/crossings/test_entry_fast_hot_low/spec
 ```
 
 slow_fast_passives (ran):
 
 ```
-test_entry slow_fast_passives vset=0.4: we_entry_v=0.4, we_up_v=0.4, we_down_v=0.4, gate_floor_v=-7.9442e-10, entry_settle_us=116.97, code_up_settle_us=4.9042, code_down_settle_us=5.5091
-test_entry slow_fast_passives vset=0.7: we_entry_v=0.7, we_up_v=0.7, we_down_v=0.7, gate_floor_v=-3.5922e-10, entry_settle_us=70.135, code_up_settle_us=4.8313, code_down_settle_us=5.4776
-row test_entry_settle, met on the schematic: 116.966 us (at most 800) at slow_fast_passives vset=0.4; 2 values from 70.135 to 116.97
-row test_code_up_settle, met on the schematic: 4.90423 us (at most 10) at slow_fast_passives vset=0.4; 2 values from 4.8313 to 4.9042
-row test_code_down_settle, met on the schematic: 5.50912 us (at most 10) at slow_fast_passives vset=0.4; 2 values from 5.4776 to 5.5091
+test_entry slow_fast_passives vset=0.4: we_entry_v=0.4, we_up_v=0.4, we_down_v=0.4, gate_floor_v=-7.8607e-10, entry_settle_us=116.47, code_up_settle_us=4.904, code_down_settle_us=5.5091
+test_entry slow_fast_passives vset=0.7: we_entry_v=0.7, we_up_v=0.7, we_down_v=0.7, gate_floor_v=-2.7194e-10, entry_settle_us=69.581, code_up_settle_us=4.8309, code_down_settle_us=5.4775
+row test_entry_settle, met on the schematic: 116.472 us (at most 800) at slow_fast_passives vset=0.4; 2 values from 69.581 to 116.47
+row test_code_up_settle, met on the schematic: 4.90398 us (at most 10) at slow_fast_passives vset=0.4; 2 values from 4.8309 to 4.904
+row test_code_down_settle, met on the schematic: 5.5091 us (at most 10) at slow_fast_passives vset=0.4; 2 values from 5.4775 to 5.5091
 Not a sign-off. Schematic of elb_bias, sg13g2_buf_2, sg13g2_inv_2, elb_level_up, elb_injector; runs in build/signoff/crossings/test_entry_slow_fast_passives/spec
 ```
 
 fast_slow_passives (ran):
 
 ```
-test_entry fast_slow_passives vset=0.4: we_entry_v=0.4, we_up_v=0.4, we_down_v=0.4, gate_floor_v=0.27353, entry_settle_us=24.542, code_up_settle_us=6.8205, code_down_settle_us=8.1953
-test_entry fast_slow_passives vset=0.7: we_entry_v=0.7, we_up_v=0.7, we_down_v=0.7, gate_floor_v=0.6952, entry_settle_us=23.967, code_up_settle_us=6.7926, code_down_settle_us=8.2077
-row test_entry_settle, met on the schematic: 24.5422 us (at most 800) at fast_slow_passives vset=0.4; 2 values from 23.967 to 24.542
-row test_code_up_settle, met on the schematic: 6.82046 us (at most 10) at fast_slow_passives vset=0.4; 2 values from 6.7926 to 6.8205
-row test_code_down_settle, met on the schematic: 8.20768 us (at most 10) at fast_slow_passives vset=0.7; 2 values from 8.1953 to 8.2077
+test_entry fast_slow_passives vset=0.4: we_entry_v=0.4, we_up_v=0.4, we_down_v=0.4, gate_floor_v=0.27353, entry_settle_us=24.534, code_up_settle_us=6.8202, code_down_settle_us=8.1954
+test_entry fast_slow_passives vset=0.7: we_entry_v=0.7, we_up_v=0.7, we_down_v=0.7, gate_floor_v=0.69518, entry_settle_us=23.935, code_up_settle_us=6.7926, code_down_settle_us=8.2076
+row test_entry_settle, met on the schematic: 24.5343 us (at most 800) at fast_slow_passives vset=0.4; 2 values from 23.935 to 24.534
+row test_code_up_settle, met on the schematic: 6.82025 us (at most 10) at fast_slow_passives vset=0.4; 2 values from 6.7926 to 6.8202
+row test_code_down_settle, met on the schematic: 8.20759 us (at most 10) at fast_slow_passives vset=0.7; 2 values from 8.1954 to 8.2076
 Not a sign-off. Schematic of elb_bias, sg13g2_buf_2, sg13g2_inv_2, elb_level_up, elb_injector; runs in build/signoff/crossings/test_entry_fast_slow_passives/spec
 ```

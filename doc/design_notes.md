@@ -164,7 +164,7 @@ The reading takes L = 2.29 clocks, the middle of that range, so the residuals li
 With the latch shields and the first two lag changes, the late-frame bench at slow decided the extension step 59 clocks early, while VINT was still held 2.07 mV above VREF at 2.13 V (`signoff sim`, extracted front end). A scratch copy that wrote the comparator's nodes out showed hundreds of identical clock cycles, each deciding VINT above VREF with 26 mV between the preamplifier outputs, and then one cycle, with the same inputs, that decided the other way. The StrongARM's inner node on the side whose latch node stayed high recharges only through the cross-coupled device, whose gate is the other latch node, so it recharges only once that node is back up. At slow reset_gate was low for 2.6 ns, the 0.3/0.4 um precharge devices had 5 ns in mind, and that inner node started each evaluation short of charge, which leans every decision towards the opposite of the last one. The precharge devices are now 0.6/0.4 um, and the shifter's pull-up that ends the evaluation is 0.45/1.2 um against a 3/0.45 um pull-down, so reset_gate falls sooner. The late-frame bench then counts 4 and 7 clocks after the step at tt, 3 and 5 at fast and 7 at the slow carry (`signoff sim`, extracted front end).
 
 ## Crossings of the ranges
-`make crossings` ran each block's shortest bench once at the four crossings (doc/crossings.md). The level shifter, DAC, sample-and-hold, reset buffer, injector, and the front end's loop, electrode and test-entry benches met every row at every crossing. The comparator's bench timed out at three crossings: that run shared the machine with a full `signoff run`, and the bench runs seven decks at once, so it needs a run of its own (signoff/pending).
+`make crossings` ran each block's shortest bench at the four crossings again on the comparator of this stop (doc/crossings.md), the comparator's bench alone afterwards (`--bench comparator`, one crossing at a time), because with every bench at once its seven decks at each crossing had timed out twice. The level shifter, DAC, sample-and-hold, reset buffer, injector, loop and electrode benches met every row at every crossing. Three findings are open (signoff/pending): the comparator's offset sigma was 2.44 mV at the fast-hot-low crossing (6 samples, against 2 mV; 1.26 to 1.87 mV at the other three), its kickback was 0.986 mV at ff with slow passives (against 1 mV, one mismatch sample at 1.17 mV), and the test-entry bench's operating point at vset 0.4 V failed every stepping method at slow-cold-high, where the earlier design had run (132.7 us). The CI run of 638b697 also noted that one test-entry operating point converged only by ngspice's transient fallback.
 
 ## Cost of the step-ending bridges
 The bridges that end the analog step at each controller input add time points at every clock edge. The same 300 nA frame at tt (extracted front end, `signoff sim`, five runs sharing the 8 cores) cost 95.9 s of analysis with them and 85.5 s without, for 0.903 us of transient, and both counted 72. That is 106 against 95 s a microsecond, above the target of 80 s, which the schematic front end had met (75 s). The extracted front end's devices and wiring capacitance make the rest of the difference. The cost stands in signoff/pending.
