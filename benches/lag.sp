@@ -3,7 +3,8 @@ Elbion comparator tracking lag on the front end's own VINT ramps at 300 nA and 6
 * The lag is the mean number of clocks by which a ramp crossing is decided after VINT meets VREF, as the
 * reading I = G / (COUNT - 0.5 - L) takes it. For a crossing at clock phase f, the deciding edge comes
 * ceil(f + L) clocks after the last edge before it, so over crossings spread evenly across a clock,
-* L = mean(deciding edge - crossing) / T - 0.5. Eight clock phases, an eighth of a clock apart, give each mean.
+* L = mean(deciding edge - crossing) / T - 0.5. The deck prints the eight clock phases, an eighth of a clock apart,
+* and tools/readout.py takes their mean.
 * The front end is the one the whole channel uses (extracted where the configuration has its layout), so the
 * lag includes its own wiring on VINT, the followers and the latch.
 
@@ -50,7 +51,6 @@ xfe vset we vrst vref rst rstb clk en cmp ib_ota ib_cmp vdda vddd 0 elb_frontend
 .control
 save v(cmp) v(clk) v(xfe.vint) v(vref) v(vddd)
 foreach current 300n 600n
-  set total = 0
   foreach step 0 1 2 3 4 5 6 7
     let fraction = $step / 8
     alterparam ifar = $current
@@ -62,12 +62,8 @@ foreach current 300n 600n
     meas tran t_decided when v(cmp)=$&half rise=1 td=51n
     meas tran t_edge when v(clk)=$&half rise=last from=51n to=$&t_decided
     let clocks = (t_edge - t_cross) / 10n
-    let sum = $total + clocks
-    set total = "$&sum"
     echo "edge_{$current}_{$step}_clk = $&clocks"
   end
-  let lag = $total / 8 - 0.5
-  echo "lag_{$current}_clk = $&lag"
   rusage time
 end
 .endc

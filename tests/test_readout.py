@@ -30,11 +30,15 @@ def test_lag_comes_off_both_counts():
 
 
 def test_lag_residuals_against_the_constant():
-    result = readout.lag(f"lag_300n_clk = {LAG + 0.25}\nlag_600n_clk = {LAG - 0.5}\n")
+    # edges spread evenly over a clock above LAG + 0.25 and LAG - 0.5 average half a clock more than the lag
+    def phases(label, lag):
+        return "".join(f"edge_{label}_{phase}_clk = {lag + phase / 8 + 0.0625}\n" for phase in range(8))
+    result = readout.lag(phases("300n", LAG + 0.25) + phases("600n", LAG - 0.5))
+    assert result["lag_300n_clk"] == pytest.approx(LAG + 0.25)
     assert result["residual_300n_clk"] == pytest.approx(0.25)
     assert result["residual_600n_clk"] == pytest.approx(-0.5)
     with pytest.raises(readout.BadInput):
-        readout.lag(f"lag_300n_clk = {LAG}\n")
+        readout.lag(phases("300n", LAG) + phases("600n", LAG).replace("edge_600n_7_clk", "other"))
 
 
 def test_convert_log():

@@ -117,12 +117,17 @@ def testmode(text):
     return result
 
 
+LAG_PHASES = 8
+
+
 def lag(text):
-    """The lag bench's means at both slopes, and how far each lies from the reading's constant."""
+    """The lag at both slopes, the mean over evenly spread clock phases of (deciding edge - crossing) less half a
+    clock, and how far each lies from the reading's constant."""
     figures = read_figures(text)
     result = {}
     for label in ("300n", "600n"):
-        measured = need(figures, f"lag_{label}_clk")
+        edges = [need(figures, f"edge_{label}_{phase}_clk") for phase in range(LAG_PHASES)]
+        measured = sum(edges) / LAG_PHASES - 0.5
         result[f"lag_{label}_clk"] = measured
         result[f"residual_{label}_clk"] = measured - COMPARATOR_LAG_CLOCKS
     return result
