@@ -9,7 +9,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 DEMO_LOG := build/signoff/demo.sim.demo/spec/demo/tt/run.log
 
-.PHONY: all demo convert crossings build layout layout-png table test pytest signoff sim-% clean
+.PHONY: all demo convert crossings build layout layout-png table test pytest signoff sim-% plots clean
 
 all: demo
 
@@ -58,7 +58,8 @@ layout:
 	$(KLAYOUT) -r layout/elb_frontend.py
 
 layout-png: layout
-	$(KLAYOUT) -r layout/elb_frontend_png.py
+	$(KLAYOUT) -rd gds=build/layout/elb_frontend.gds -rd png=doc/elb_frontend_layout.png -rd layers=drawn \
+	  -rd size=1100x760 -r layout/picture.py
 
 rtl/elb_table_pkg.sv: tools/reference_table.py
 	$(PYTHON) -m tools.reference_table $@
@@ -75,6 +76,31 @@ signoff: build
 
 sim-%: build
 	signoff sim signoff/elbion.toml $* --corner tt
+
+# The stock OpenROAD flow on the controller, into build/flow/.
+FLOW_GDS := build/flow/results/ihp-sg13g2/elb_controller/base/6_final.gds
+
+.PHONY: flow flow-png
+
+flow:
+	$(PYTHON) -m tools.flow
+
+$(FLOW_GDS):
+	$(PYTHON) -m tools.flow
+
+flow-png: $(FLOW_GDS)
+	$(KLAYOUT) -rd gds=$(FLOW_GDS) -rd png=doc/elb_controller_routed.png -rd layers=routed -rd size=640x640 \
+	  -r layout/picture.py
+
+# The controller's testbench and reset test in Icarus. NETLIST=path runs them on a gate-level netlist.
+.PHONY: logic
+logic:
+	$(PYTHON) -m tools.logic_bench $(if $(NETLIST),--netlist $(NETLIST))
+
+# The datasheet's curves from a signoff run's outputs (RUNS=folders; by default the last `make signoff`).
+RUNS ?= build/signoff/elbion
+plots:
+	$(PYTHON) -m tools.plots doc $(RUNS)
 
 clean:
 	rm -rf build spec

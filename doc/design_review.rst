@@ -39,12 +39,12 @@ Review of the plan
      - 20 pA barely crosses before the frame ends. Sample-and-hold lag, rppd drift at 70 C, parasitic capacitance on VINT and the slow corner each push it to UNDER.
      - major
      - 200 fF in total on VINT at typical, codes applied 100 clocks before each step, code 255 held to n = 79,000.
-     - reference bench (code lead and step timing); the model bench is not built yet and stands in signoff/pending
+     - reference bench (code lead and step timing); model bench (lowest converted current at every corner, row range_20p)
    * - 6
      - The 20 pA error budget left out the reset and sample-and-hold pedestals, the VRST to V0 ratio and the comparator offset, each worth several percent at a 75 mV window.
      - major
      - VRST from a copy of the DAC offset current in two unit rppd, pedestals compensated, comparator offset sigma at most 2 mV, and the model takes the measured window at each corner.
-     - rows sample_hold_pedestal, comparator_offset, reset_buffer_offset; the model bench and row stretch_20p_hot are not built yet
+     - rows sample_hold_pedestal, comparator_offset, reset_buffer_offset; model bench (pedestals, window and offset from its block runs, stretch_20p_hot at 70 C)
    * - 7
      - The injector code taken at frame start leaves the open-pin loop 500 ns to settle, so the first test frame reads about 12% high.
      - major
@@ -92,7 +92,7 @@ Review of the first cut
      - The reset buffer's 32 um2 input pair gave 1.75 mV of offset sigma, 2.3% per sigma at 20 pA.
      - minor
      - Input pair of 768 um2 a side with a long mirror, offset sigma at most 0.6 mV. The model reports this term and the offset-current copy as statistical.
-     - row reset_buffer_offset (10 samples); the model bench is not built yet
+     - row reset_buffer_offset (10 samples); model bench (statistical terms at 20 pA and 100 nA)
    * - 14
      - The comparator and sample-and-hold benches tested 1.0 and 1.9 V, but at the slow corner V0 is 1.10 V and the reference reaches 2.15 V.
      - minor
@@ -102,12 +102,12 @@ Review of the first cut
      - The injector registers had no power-up value, so Icarus shows X until the first clock under reset.
      - major
      - An asynchronous reset defines them, and TEST and TCODE pass straight through until the first clock after reset, as the operating point needs.
-     - controller (``inj_held``); the logic reset test is not built yet
+     - controller (``inj_held``); the Icarus reset test (row logic_reset)
    * - 16
      - 20 pA ends UNDER at the slow corner (18.2 fC needed, 15.8 fC by n = 79,000).
      - major
      - LSB 3.765 mV, and codes 246 to 255 extend VREF to 1.960 V x V0 by n = 78,600.
-     - reference and late_frame benches at every corner; the model bench is not built yet
+     - reference and late_frame benches at every corner; model bench (row range_20p)
    * - 17
      - Only 10 us separate TEST being taken from the next release, while WE may sit tens of mV high with the OTA at its floor.
      - major

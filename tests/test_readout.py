@@ -6,6 +6,7 @@ from tools import readout
 
 CASES = Path(__file__).parent / "cases"
 LAG = readout.COMPARATOR_LAG_CLOCKS
+OFFSET = readout.READING_OFFSET_CLOCKS
 COST = "Total analysis time (seconds) = 10\nstop_us_quiet = 2\n"
 
 
@@ -43,9 +44,9 @@ def test_lag_residuals_against_the_constant():
 
 def test_convert_log():
     result = readout.convert((CASES / "convert_run.log").read_text())
-    assert result["err_100n_pct"] == pytest.approx(100 * (300 * (666.5 - LAG) / (1999.5 - LAG) / 100 - 1))
-    assert result["err_600n_pct"] == pytest.approx(100 * (300 * (666.5 - LAG) / (333.5 - LAG) / 600 - 1))
-    assert result["err_30n_pct"] == pytest.approx(100 * (300 * (666.5 - LAG) / (6999.5 - LAG) / 30 - 1))
+    assert result["err_100n_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (1999.5 - OFFSET) / 100 - 1))
+    assert result["err_600n_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (333.5 - OFFSET) / 600 - 1))
+    assert result["err_30n_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (6999.5 - OFFSET) / 30 - 1))
     assert result["overrange_2u"] == 1
     assert result["cpu_s_per_us"] == pytest.approx(200 / 11.0)
 
@@ -55,7 +56,7 @@ def test_ripple_sign():
     assert readout.ripple("count_quiet = 2000\ncount_ripple = 2020\n" + COST)["shift_pct"] < 0
     assert readout.ripple("count_quiet = 2020\ncount_ripple = 2000\n" + COST)["shift_pct"] > 0
     assert readout.ripple("count_quiet = 2000\ncount_ripple = 1000\n" + COST)["shift_pct"] == pytest.approx(
-        100 * ((1999.5 - LAG) / (999.5 - LAG) - 1))
+        100 * ((1999.5 - OFFSET) / (999.5 - OFFSET) - 1))
 
 
 def test_worst_in_both_orders():
@@ -70,11 +71,11 @@ def make_testmode_log(counts):
 
 
 def test_testmode_picks_worst_codes():
-    ideal = {code: round(300 * (666.5 - LAG) / (40 * code) + 0.5 + LAG) for code in range(3, 16)}
+    ideal = {code: round(300 * (666.5 - OFFSET) / (40 * code) + 0.5 + OFFSET) for code in range(3, 16)}
     low = readout.testmode(make_testmode_log(ideal | {3: 1800}))
-    assert low["err_min_pct"] == pytest.approx(100 * (300 * (666.5 - LAG) / (1799.5 - LAG) / 120 - 1))
+    assert low["err_min_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (1799.5 - OFFSET) / 120 - 1))
     high = readout.testmode(make_testmode_log(ideal | {15: 300}))
-    assert high["err_max_pct"] == pytest.approx(100 * (300 * (666.5 - LAG) / (299.5 - LAG) / 600 - 1))
+    assert high["err_max_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (299.5 - OFFSET) / 600 - 1))
 
 
 @pytest.mark.parametrize("text, why", [

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from tools.reference_table import COMPARATOR_LAG_CLOCKS
+from tools.reference_table import COMPARATOR_LAG_CLOCKS, READING_OFFSET_CLOCKS
 
 CALIBRATION_A = 300e-9
 CONVERT_CURRENTS = {"100n": 100e-9, "600n": 600e-9, "30n": 30e-9}
@@ -54,16 +54,16 @@ def count_of(figures, label):
     return count
 
 
-def gain(calibration_count, current=CALIBRATION_A, lag=COMPARATOR_LAG_CLOCKS):
-    """G of I = G / (COUNT - 0.5 - L), from one frame at a known current."""
+def gain(calibration_count, current=CALIBRATION_A, lag=READING_OFFSET_CLOCKS):
+    """G of I = G / (COUNT - 0.5 - L - D), from one frame at a known current."""
     return current * (calibration_count - 0.5 - lag)
 
 
-def reading(count, gain_value, lag=COMPARATOR_LAG_CLOCKS):
+def reading(count, gain_value, lag=READING_OFFSET_CLOCKS):
     return gain_value / (count - 0.5 - lag)
 
 
-def error_pct(count, gain_value, current, lag=COMPARATOR_LAG_CLOCKS):
+def error_pct(count, gain_value, current, lag=READING_OFFSET_CLOCKS):
     return 100 * (reading(count, gain_value, lag) / current - 1)
 
 
@@ -96,7 +96,7 @@ def convert(text):
 def ripple(text):
     figures = read_figures(text)
     quiet, noisy = count_of(figures, "quiet"), count_of(figures, "ripple")
-    shift = 100 * ((quiet - 0.5 - COMPARATOR_LAG_CLOCKS) / (noisy - 0.5 - COMPARATOR_LAG_CLOCKS) - 1)
+    shift = 100 * ((quiet - 0.5 - READING_OFFSET_CLOCKS) / (noisy - 0.5 - READING_OFFSET_CLOCKS) - 1)
     return {"shift_pct": shift, "cpu_s_per_us": cpu_per_us(text, figures)}
 
 

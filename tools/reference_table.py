@@ -17,6 +17,12 @@ SYNC_LATENCY = 2
 # means on the extracted front end (300 and 600 nA at tt, slow and fast: 1.91 to 2.66 clocks)
 COMPARATOR_LAG_CLOCKS = 2.29
 
+# Clocks from the releasing edge to the start of the ramp that every current above 6 nA sees: the model bench
+# measures 15.3 to 17.2 ns on the extracted front end at tt, slow and fast, mostly the conveyor's lag behind
+# the first part of the ramp. The reading takes both constants off.
+RAMP_DELAY_CLOCKS = 1.6
+READING_OFFSET_CLOCKS = COMPARATOR_LAG_CLOCKS + RAMP_DELAY_CLOCKS
+
 # DAC levels
 V0 = 1.000
 CODES = 255
