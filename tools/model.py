@@ -401,11 +401,11 @@ class Bench:
         control = ["save v(clk) v(cmp) v(xfe.vint) v(vref) v(vddd)", f"alterparam vstart = {vrst:.6f}",
                    f"alterparam vlevel = {v0:.6f}"]
         for label, current in RAMP_CURRENTS.items():
-            stop = 62.5e-9 + 200e-15 * (vrst - v0) / current * 1.15 + 60e-9
+            stop = 62.5e-9 + 4 * 200e-15 * (vrst - v0) / current + 60e-9
             for phase in LAG_PHASES[label]:
                 tag = f"{label}_{round(100 * phase)}"
                 control += [f"alterparam ifar = {current}", f"alterparam phase = {phase}", "reset",
-                            f"tran 1n {stop:.4g}", "let half = 0.5 * v(vddd)[0]",
+                            "stop when v(decided) > 0.5", f"tran 1n {stop:.4g}", "let half = 0.5 * v(vddd)[0]",
                             "meas tran t_rel when v(clk)=$&half rise=6",
                             "meas tran t_cross when v(xfe.vint)=v(vref) fall=1 td=53n",
                             "meas tran t_decided when v(cmp)=$&half rise=1 td=53n",
@@ -413,6 +413,7 @@ class Bench:
                             "let lag = (t_edge - t_cross) / 10n"]
                 for name in ("t_rel", "t_cross", "lag"):
                     control.append(f'echo "{name}_{tag} = $&{name}"')
+                control.append("delete all")
         control += ["alterparam ifar = 20p", "alterparam phase = 0", "reset", "tran 1n 120n",
                     "meas tran before avg v(xfe.vint) from=2.5n to=52.5n",
                     "meas tran after avg v(xfe.vint) from=62.5n to=112.5n",
@@ -447,7 +448,7 @@ class Bench:
                    f"alter vhold dc = {high:.6f}", "op", "let value = -i(vhold)",
                    'echo "leak_high = $&value"', f'echo "leak_high_v = {high:.6f}"']
         control += ["alterparam ifar = 20p", f"alterparam vhold = {high:.6f}", "reset",
-                    "noise v(noise_out) ifar dec 10 1 10meg", "setplot previous", "let points = length(frequency)",
+                    "noise v(noise_out) ifar dec 50 1 10meg", "setplot previous", "let points = length(frequency)",
                     "let index = 0", "while index < points",
                     "  let f = frequency[index]", "  let d = onoise_spectrum[index]",
                     '  echo "noise_point = $&f $&d"', "  let index = index + 1", "end", "rusage time"]

@@ -47,3 +47,8 @@ cdl ele 0 100p
 ifar ele 0 {ifar}
 
 xfe vset we vrst vref rst rstb clk en cmp ib_ota ib_cmp vdda vddd 0 elb_frontend
+
+* STOP
+* Each ramp ends once the comparator has decided, so a window sized for four times the expected charge costs
+* nothing when the charge is as expected.
+bstop decided 0 v = v(cmp) / {vddd} * u(time - 53n)
