@@ -1,6 +1,6 @@
 # Elbion
 
-Elbion is a time-based amperometric readout channel for an implantable neurotransmitter sensor, in IHP SG13G2. An NMOS cascode current conveyor holds the working electrode at a set potential and passes the oxidation current onto a 200 fF integrator precharged to 2 V. A clocked comparator stops a 100 MHz count when the falling integrator meets a reference that rises quadratically from 1 V to 1.925 V, so one single-slope crossing spans 600 nA at 333 ns down to 20 pA at 750 us in a frame of 800 us. The reading is I = G / (COUNT - 0.5 - L), with G taken from one 300 nA frame and L = 2.29 clocks of comparator lag, the middle of what the lag bench measures on the extracted front end at every corner.
+Elbion is a time-based amperometric readout channel for an implantable neurotransmitter sensor, in IHP SG13G2. An NMOS cascode current conveyor holds the working electrode at a set potential and passes the oxidation current onto a 200 fF integrator precharged to 2 V. A clocked comparator stops a 100 MHz count when the falling integrator meets a reference that rises quadratically from 1 V to 1.925 V, so one single-slope crossing spans 600 nA at 333 ns down to 20 pA at 750 us in a frame of 800 us. The reading is I = G / (COUNT - 0.5 - L - D), with G taken from one 300 nA frame, L = 2.29 clocks of comparator lag and D = 1.6 clocks from the release to the ramp.
 
 The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is SystemVerilog for sg13g2_stdcell on VDDD (1.08 to 1.32 V). The range is 0 to 70 C.
 
@@ -21,39 +21,49 @@ The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is 
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 638b697 (a fresh clone, an empty HOME, and a copy of the locked limits beside it), whose `signoff run signoff/elbion.toml` ended SIGNOFF OPEN, every failure being a row of signoff/pending, and whose `signoff run signoff/frontend.toml` ended SIGNOFF PASS. In the models configuration the front end (OTA, conveyor, integrator, reset switch, damping network and comparator) is the netlist extracted from its drawn layout, with capacitance only; every other block is its schematic. Rows that are not met or not built stand in signoff/pending, which CI prints first.
+The datasheet (doc/datasheet.md) describes the channel, its pins, its transfer function and its results at every corner, with the model's error and resolution from 20 pA to 600 nA.
+
+The figures below come from the clean-clone `.ci/run` of commit 68eb58e (a fresh clone, an empty HOME, and a copy of the locked limits beside it), in which every one of the 52 rows of `signoff run signoff/elbion.toml` was met. Its `signoff run signoff/elbion.toml` ended SIGNOFF PASS, with all three planted faults caught, and its `signoff run signoff/frontend.toml` ended SIGNOFF PASS with the layout fault caught; the open items of signoff/pending are figures that no row holds. In the models configuration the front end (OTA, conveyor, integrator, reset switch, damping network and comparator) is the netlist extracted from its drawn layout, with capacitance only; every other block is its schematic. Model figures come from the model bench, which runs its own block simulations and its own whole-channel frames at each corner.
 
 | specification row | limit | result, worst over tt, slow and fast | status |
 |---|---|---|---|
-| function_typical, 30 nA after the 300 nA calibration | within 6% | +3.79% (tt) | met |
-| function_corners, 30 nA | within 6% | +3.29% to +3.79% | met |
-| convert_100n | within 6% | +1.85% to +2.64% | met |
-| convert_600n | within 8% | -1.47% to -3.14% | met |
+| function_typical, 30 nA after the 300 nA calibration | within 6% | +1.60% (tt) | met |
+| function_corners, 30 nA | within 6% | +1.18% to +1.60% | met |
+| convert_100n | within 6% | +0.51% to +0.74% | met |
+| convert_600n | within 8% | -0.91% to +0.71% | met |
 | overrange, 2 uA flagged | flagged | flagged at every corner | met |
-| ripple, 100 nA under 20 mV of ripple | within 2% | 0% to -0.59% | met |
+| ripple, 100 nA under 20 mV of ripple | within 2% | 0% to -0.60% | met |
 | power, at tt | at most 270 uW | 268.3 uW | met, 1.7 uW to spare |
 | electrode_shift | within 1 mV | 0.0002 mV | met |
 | loop_60n, loop_600n | at least 45 deg | 60.3 deg, 76.6 deg (fast) | met |
 | loop_open_120n, loop_open_600n | at least 45 deg | 65.4 deg, 69.8 deg (fast) | met |
 | reset_buffer margin | at least 45 deg | 53.1 deg (fast) | met |
-| test_mode_low, test_mode_high | within 10% | -2.07% to +3.85% | met |
-| test_mode_mismatch_low and high, five samples at tt | within 10% | -4.56% to +2.97% | met |
+| test_mode_low, test_mode_high | within 10% | +0.09% to +3.10% | met |
+| test_mode_mismatch_low and high, five samples at tt | within 10% | -2.40% to +2.51% | met |
+| model_agreement, model less transistors at 100 nA | within 2 points | -0.60 to 0.00 points | met |
+| stretch_20p_hot, model at 20 pA and 70 C | within 10% | -0.02% | met (stretch) |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
+| flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | 0.70 ns, 0.083 ns, 0 | met |
 | electrode_offset, loop_2n, loop_20p (reported) | none | 5.2 mV (3 sigma), 17.4 deg, 16.7 deg | reported |
 | late_frame_early, late_frame_late (the project's rows) | 0 to 15 clocks | 3 to 9 clocks after the step | met |
 | comparator_lag_300n, comparator_lag_600n (the project's rows) | within 0.5 clock of L | -0.38 to +0.37 clock | met |
-| model_agreement, logic and flow rows | | | not built yet |
+| range_20p, lowest current converted (the project's row, model) | at most 20 pA | 8.8 to 13.2 pA | met |
 
-No whole-channel deck stopped in that run. The drawn comparator had decided 10.8 mV past a slow crossing, from unequal wiring of its latch nodes, so crossings held half an LSB past a reference step waited for the next step; its latch is now drawn as a mirror image between two VSS shields, and the late-frame rows are met (doc/design_notes.md). The comparator's lag bench measures, on the extracted front end at every corner, how many clocks after VINT meets VREF a ramp crossing is decided: 1.91 to 2.66 clocks at the 300 nA and 600 nA slopes, after the preamplifier's loads were made 40% lower for a tighter spread; the reading takes L = 2.29. The drawn comparator still switches about 80 fF more than its schematic, so the power is close to its limit (signoff/pending).
+The reading is I = G / (COUNT - 0.5 - L - D). L = 2.29 clocks is the comparator's lag, the middle of what the lag bench measures at every corner (1.91 to 2.66 clocks). D = 1.6 clocks is the delay from the releasing edge to the conveyor's ramp that the model bench found (15.3 to 17.2 ns): as VINT falls, M1's gate-drain capacitance pulls the OTA's output, WE sags by a fraction of a millivolt and less current reaches VINT for the first part of the ramp. Taking D off moved 100 nA from +1.85..+2.64% to +0.51..+0.74% and 600 nA from -1.47..-3.14% to -0.91..+0.71% (the CI runs of 638b697 and 68eb58e).
 
-Each whole-channel bench prints `cpu_s_per_us`, the CPU seconds ngspice spends for each microsecond of transient. In that CI run the convert bench read 129 s a microsecond at tt, 132 s at fast and 156 s at slow, the ripple bench 149 to 165 s and the test-mode bench 97 to 127 s, with up to eight runs sharing the 8 cores; the issue's target is 80 s at tt (signoff/pending). The run took 64 minutes of wall time on 8 cores, above the 45-minute target; `make crossings` shared the machine with it for its first 15 minutes. .ci/run prints its wall time at its end.
+The model bench predicts the error within 2% from 100 pA to 600 nA at tt, slow and fast, and 5.4% at 20 pA at tt. Its noise estimate from .noise gives one 20 pA frame 22 to 28% rms, because the conveyor loop keeps only 17 to 20 degrees of margin at 20 pA and its noise peaks near 1 kHz (doc/design_notes.md).
 
-The project's own block rows (signoff/elbion.toml, every corner, same run): DAC INL and DNL below 0.001 LSB, settling 247 ns, 18.7 uA; sample-and-hold pedestal 0.30 mV, droop 0.002 mV; reset buffer 21 Ohm, 3.3 us, 0.43 mV of offset sigma, 4.1 uA; reference within 0.11 LSB of the corner's DAC and 7.5 clocks of the table; injector within 0.14%, 2.8 fA of leakage; comparator 2.3 ns, 1.66 mV of offset sigma (6 samples), 0.48 mV of kickback, 9.3 fF of load; level shifter 1.09 ns. These block benches simulate schematics; the test-entry bench, on the extracted front end, gives 135 us for the open-pin entry and 6.8 us for a code step. The electrode bench also reports a 10 mV step of the mean supply apart from the ripple row, as a figure with no row. `make crossings` ran the shortest bench of each block at the crossings of the ranges (doc/crossings.md).
+Each whole-channel bench prints `cpu_s_per_us`, the CPU seconds ngspice spends for each microsecond of transient. In the CI run of 68eb58e the convert bench read 132 s a microsecond at tt, 129 s at fast and 159 s at slow, the ripple bench 131 to 168 s and the test-mode bench 107 to 156 s, with the CI run of the commit before it sharing the 8 cores for its first hour; the target is 80 s at tt (signoff/pending). The run took 112 minutes of wall time on 8 cores, against the 45-minute target. .ci/run prints its wall time at its end.
 
-The front end is drawn by layout/elb_frontend.py (doc/elb_frontend_layout.png). signoff/frontend.toml judges the extracted front end alone (loop margin at 60 nA, DRC and LVS), and a planted layout fault there must be caught.
+The CI run of the commit before, 30fc44c, met the same rows with the same figures, but the planted integrator fault stopped its model bench instead of moving its figure: the bench's ramps were sized for 200 fF and ended before the larger integrator reached V0. The bench now ends each ramp at the comparator's decision (doc/design_notes.md).
+
+The controller passes its self-checking testbench on the RTL and, once and outside CI, on the flow's synthesised and routed netlists (doc/logic_bench.md). The stock OpenROAD flow routes it on sg13g2_stdcell in 305 x 305 um with 2,186 cells (doc/elb_controller_routed.png).
+
+The front end is drawn by layout/elb_frontend.py (doc/elb_frontend_layout.png). signoff/frontend.toml judges the extracted front end alone (loop margin at 60 nA, DRC and LVS), and a planted layout fault there must be caught. The models configuration plants three faults: a damping capacitor a tenth of its size (caught by loop_open_120n), the integrator at twice its area (caught by range_20p) and the hold raised with the code instead of a clock before it (caught by logic_bench).
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice (with XSPICE and d_cosim), Verilator, Icarus Verilog and Python 3 with NumPy and pytest. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN at best, because the rows and parts listed in signoff/pending are not met or not built yet.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice (with XSPICE and d_cosim), Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD-flow-scripts at $FLOW_HOME, KLayout, Magic, Netgen, and Python 3 with NumPy and pytest (Matplotlib for `make plots`). Only a run whose last line is SIGNOFF PASS is signed off. In the last CI run both configurations ended SIGNOFF PASS; signoff/pending lists the project's open figures that no row of the configuration holds, and CI prints it first.
 
 | command | what it does |
 |---|---|
@@ -64,6 +74,9 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make layout`, `make layout-png` | draws the front end into build/layout/, and its picture into doc/ |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.md (`python3 -m tools.crossings doc/crossings.md --bench NAME` runs one bench again) |
 | `make table` | writes rtl/elb_table_pkg.sv again from tools/reference_table.py |
+| `make logic` | the controller's testbench and reset test in Icarus (`make logic NETLIST=path` runs them on a gate-level netlist) |
+| `make flow`, `make flow-png` | the stock OpenROAD flow on the controller into build/flow/, and the routed block's picture into doc/ |
+| `make plots` | the datasheet's curves from a signoff run's outputs (`RUNS=folders`) |
 
 ## Layout of the repository
 
@@ -71,9 +84,11 @@ The project needs `signoff`, the sign-off command installed on the build machine
 |---|---|
 | cells/ | one SPICE subcircuit for each block, and elb_top, which wires them with the controller |
 | rtl/ | the controller and its generated reference table |
+| tb/ | the controller's SystemVerilog testbench, its behavioural front end and the reset test |
+| flow/ | the OpenROAD flow's configuration, constraints and slack script for the controller |
 | layout/ | the KLayout script that draws the front end with the kit's PCells, and the one that renders its picture |
 | benches/ | ngspice testbenches, and the Verilator wrapper of the controller |
-| tools/ | the reference table generator, the measurement scripts that the benches call, and the crossings runner |
+| tools/ | the reference table generator, the model of errors and noise, the measurement scripts that the benches call, the logic and flow runners, the plots and the crossings runner |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
-| doc/ | the design review, the design notes, the crossings report and the layout picture |
+| doc/ | the datasheet, the design review, the design notes, the crossings report, the logic bench's notes and the pictures |

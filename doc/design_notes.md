@@ -168,3 +168,25 @@ With the latch shields and the first two lag changes, the late-frame bench at sl
 
 ## Cost of the step-ending bridges
 The bridges that end the analog step at each controller input add time points at every clock edge. The same 300 nA frame at tt (extracted front end, `signoff sim`, five runs sharing the 8 cores) cost 95.9 s of analysis with them and 85.5 s without, for 0.903 us of transient, and both counted 72. That is 106 against 95 s a microsecond, above the target of 80 s, which the schematic front end had met (75 s). The extracted front end's devices and wiring capacitance make the rest of the difference. The cost stands in signoff/pending.
+
+## The model's first fit of the integrator
+The model bench first took C from the slope of VINT between 80% and 20% of the swing, and the start of the ramp from the same lines extended back to the release. At the fast corner it then predicted 174 clocks at 100 nA where its own whole-channel frame counted 170, and the agreement row read -2.40 points (`signoff sim` of the model bench, extracted front end). The front end alone crossed V0 at 167.2 clocks, 1.7% sooner than C x 0.9 V / 100 nA from the mid-ramp slope. The charge that each current needs to reach V0 grows with the current instead: 167.2, 171.1 and 175.1 fC at 100, 300 and 600 nA, a fixed 15.8 ns on top of one charge. The model now takes both from a line through the crossing times at V0 against 1/I, with the pedestal measured apart at 20 pA. Its 300 and 100 nA counts then match the whole channel's within one clock at every corner: agreement 0.00, -0.42 and -0.61 points at tt, slow and fast, and -1.48 points at tt and 70 C, where the 300 nA frame counted one clock more than the model.
+
+## Ramp delay after the release
+Every current above 6 nA crosses V0 about 1.5 clocks later than C dV / I after the releasing edge: 15.3, 15.3 and 17.2 ns at tt, slow and fast (model bench, extracted front end). A copy of the model's ramp deck at tt, run apart from signoff with its 300 nA ramp written out, shows why. While VINT falls at 1.5 mV/ns it pulls M1's gate down through M1's gate-drain capacitance faster than the OTA can hold it, so WE sags by 0.3 mV within 150 ns and 6 nA less flows through the 50 kOhm electrode. The reading took only the comparator's lag off COUNT, so this delay read 100 nA 2.2% high and 600 nA 3.1% low after the 300 nA calibration (model, tt), the largest systematic term of the channel. The reading is now I = G / (COUNT - 0.5 - L - D), with D = 1.6 clocks, the middle of the three corners. In the CI run of 30fc44c, 100 nA read +0.51 to +0.74%, 600 nA -0.91 to +0.71% and 30 nA +1.18 to +1.60%, against +1.85 to +2.64%, -1.47 to -3.14% and +3.29 to +3.79% in that of 638b697. We had expected the test-mode readings to rise at 600 nA, because with the pin open there is no electrode for WE to pull current through. They moved from -2.07 to +3.85% to +0.09 to +3.10% instead, so the open-pin ramp has a delay of its own, which we have not measured.
+
+## Operating points of the model's rest deck
+The rest deck holds VINT with a source on its own net and reads the leakage from that source's current. At the slow corner, without help, no stepping method converged at any level, and the transient fallback found a false state in which 1.5 uA left VINT. A shunt of 1e15 Ohm on every node (at most 2 fA at VINT) made the lower level converge, and the upper level converged up to 1.9 V when it started from the lower one's solution. Above about 2.0 V the false state came back. The upper level is therefore seven tenths of the way from V0 to VRST, and the model draws the leakage as a straight line through the two levels. The injector is left out of this deck, because with it no level converged at tt either. Its own bench holds its off leakage at 70 C.
+
+## Test-entry operating point at the slow-cold-high crossing
+At the slow-cold-high crossing with VSET at 0.4 V, the test-entry bench's operating point failed every stepping method, and the transient fallback put WE at 0.871 V with the OTA output at 13 nV (`signoff sim` of the crossings configuration, then copies of its deck run with ngspice). Attempts on those copies:
+1. `option noopiter`, so every operating point starts with gmin stepping: failed, and the transient fallback failed too.
+2. A nodeset of the OTA output at 0.2 V and WE at 0.4 V, alone and with noopiter: failed, transient fallback as above.
+3. gmin 1e-15 with noopiter: failed, transient fallback as above.
+A 1 TOhm leak from WE to VSS converged at once, but the loop then holds WE at 0.4 V with the OTA output at 0.68 V, which is not the state that the bench must start from (the OTA at its floor), so we did not take it. The item stays in signoff/pending.
+
+## Noise at the bottom of the range
+The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The rest deck holds VINT at the top of the window with 20 pA into the electrode and reads the noise current into VINT. At tt it peaks near 1 kHz at 0.6 pA/√Hz, thirty times the architecture's budget of 0.02 pA/√Hz. At 20 pA, M1 has about 0.6 nS of transconductance and the conveyor loop keeps only 16.7 degrees of margin (loop_20p), so the OTA's noise across the electrode's 100 pF is amplified near the loop's crossover. Weighted by the integrator over a 750 us window, one 20 pA frame reads with 23% rms at tt and 22% at slow (model bench, `signoff sim`, extracted front end), while the systematic error there is within 6%. Averaging 16 frames (13 ms) brings it to about 6%. No row binds the noise. It stands in the datasheet, and a conveyor with more loop margin at pA currents is the way to lower it.
+
+## Model ramps sized for the expected charge
+The first run of the planted integrator fault (C_int at twice its area, slow corner, `signoff sim` on a patched copy) stopped the model bench with failed measurements: each ramp's window was sized for 200 fF, and with 375 fF no ramp reached V0 before its end. A fault that only crashes a bench says nothing of the figure it should move. Each ramp now runs until the comparator has decided, inside a window for four times the expected charge. The patched copy then read 374.8 fF and a lowest converted current of 22.2 pA at slow, above the 20 pA of row range_20p, while the model still agreed with its own frames within 0.24 points.
