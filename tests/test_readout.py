@@ -12,21 +12,21 @@ COST = "Total analysis time (seconds) = 10\nstop_us_quiet = 2\n"
 
 def test_gain_and_error_known_answer():
     # 300 nA crossing at 667 clocks gives G = 300n * 666.5, so 100 nA crosses at 2000
-    calibration = readout.gain(667, lag=0)
-    assert readout.reading(2000, calibration, lag=0) == pytest.approx(100e-9, rel=1e-9)
-    assert readout.error_pct(2000, calibration, 100e-9, lag=0) == pytest.approx(0, abs=1e-9)
-    assert readout.error_pct(2000, calibration, 98e-9, lag=0) == pytest.approx(100 * (100 / 98 - 1), abs=1e-6)
+    calibration = readout.gain(667, offset=0)
+    assert readout.reading(2000, calibration, offset=0) == pytest.approx(100e-9, rel=1e-9)
+    assert readout.error_pct(2000, calibration, 100e-9, offset=0) == pytest.approx(0, abs=1e-9)
+    assert readout.error_pct(2000, calibration, 98e-9, offset=0) == pytest.approx(100 * (100 / 98 - 1), abs=1e-6)
     # a count twice too long reads half, and a short one reads high
-    assert readout.error_pct(3999.5, calibration, 100e-9, lag=0) == pytest.approx(-50, abs=0.05)
-    assert readout.error_pct(1000.25, calibration, 100e-9, lag=0) == pytest.approx(100, abs=0.1)
+    assert readout.error_pct(3999.5, calibration, 100e-9, offset=0) == pytest.approx(-50, abs=0.05)
+    assert readout.error_pct(1000.25, calibration, 100e-9, offset=0) == pytest.approx(100, abs=0.1)
 
 
 def test_lag_comes_off_both_counts():
     # with a lag of 3 clocks, 300 nA at 70 (66.5 + 3.5) makes 600 nA exact at 36.75
-    calibration = readout.gain(70, lag=3)
-    assert readout.error_pct(36.75, calibration, 600e-9, lag=3) == pytest.approx(0, abs=1e-9)
+    calibration = readout.gain(70, offset=3)
+    assert readout.error_pct(36.75, calibration, 600e-9, offset=3) == pytest.approx(0, abs=1e-9)
     # the same counts read without the lag give 600 nA about 2.5% low
-    assert readout.error_pct(36.75, readout.gain(70, lag=0), 600e-9, lag=0) == pytest.approx(
+    assert readout.error_pct(36.75, readout.gain(70, offset=0), 600e-9, offset=0) == pytest.approx(
         100 * (69.5 / 36.25 / 2 - 1))
 
 

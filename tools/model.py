@@ -150,18 +150,18 @@ def frame(p, current):
 
 
 # READING
-def table_level(count, lag=READING_OFFSET_CLOCKS):
+def table_level(count, offset=READING_OFFSET_CLOCKS):
     """The table's VREF for a crossing decided at count: V0 before the first step, then the middle of the step
     that VREF last took."""
-    seen = count - 0.5 - lag
+    seen = count - 0.5 - offset
     code = bisect.bisect_left(STEPS, seen)
     return V0 if code == 0 else V0 + LSB * (code - 0.5)
 
 
-def reading(count, gain, lag=READING_OFFSET_CLOCKS):
+def reading(count, gain, offset=READING_OFFSET_CLOCKS):
     """I = G / (COUNT - 0.5 - L - D) above 6 nA, scaled by the table's window below."""
-    window = (VRST_NOMINAL - table_level(count, lag)) / (VRST_NOMINAL - V0)
-    return gain * window / (count - 0.5 - lag)
+    window = (VRST_NOMINAL - table_level(count, offset)) / (VRST_NOMINAL - V0)
+    return gain * window / (count - 0.5 - offset)
 
 
 def calibration(p):
@@ -280,17 +280,6 @@ def lag_parameters(lags):
     return dict(delay=delay, offset=offset)
 
 
-_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def figures_of(text):
-    return readout.read_figures(text)
-
-
-def need(figures, name):
-    return readout.need(figures, name)
-
-
 def noise_of(text):
     """The noise spectrum that the deck prints as 'noise_point = frequency density' lines."""
     points = []
@@ -347,7 +336,7 @@ class Bench:
         path.write_text("\n".join(text))
         return path
 
-    def run(self, name, body, control, standard_cells=False, minutes=30):
+    def run(self, name, body, control, standard_cells=False, minutes=30, steady=False):
         """Runs one deck; its printed figures come back from standard output, and ngspice's notes, which can land
         in the middle of a printed line when both streams share a file, go to a file of their own."""
         path = self.deck(name, body, control, standard_cells)
@@ -363,7 +352,9 @@ class Bench:
         both = text + notes.read_text(errors="replace")
         if status or re.search(r"^\s*(error|Error)\b", both, re.MULTILINE):
             raise BadInput(f"the {name} deck failed, see {log} and {notes}")
-        return text, both
+        if steady and "Transient op" in both:
+            raise BadInput(f"an operating point of the {name} deck converged only through a transient")
+        return text
 
     # reference path
     def reference(self):
@@ -383,13 +374,11 @@ class Bench:
         control += ["alterparam hold = 1", "reset", "tran 1n 1u",
                     "meas tran tracked find v(vref) at=0.45u", "meas tran held find v(vref) at=0.95u",
                     "let value = held - tracked", 'echo "hold_pedestal = $&value"', "rusage time"]
-        text, both = self.run("reference", inline(ROOT / "benches/model/reference.inc"), "\n".join(control),
-                              standard_cells=True)
-        if "Transient op" in both:
-            raise BadInput("an operating point of the reference deck converged only through a transient")
-        figures = figures_of(text)
-        levels = {code: need(figures, f"level_{code}") for code in LEVEL_CODES}
-        return levels, need(figures, "vrst"), need(figures, "hold_pedestal")
+        text = self.run("reference", inline(ROOT / "benches/model/reference.inc"), "\n".join(control),
+                        standard_cells=True, steady=True)
+        figures = readout.read_figures(text)
+        levels = {code: readout.need(figures, f"level_{code}") for code in LEVEL_CODES}
+        return levels, readout.need(figures, "vrst"), readout.need(figures, "hold_pedestal")
 
     # front end ramps
     def ramps(self, levels, vrst):
@@ -418,18 +407,18 @@ class Bench:
                     "meas tran before avg v(xfe.vint) from=2.5n to=52.5n",
                     "meas tran after avg v(xfe.vint) from=62.5n to=112.5n",
                     "let step = after - before", 'echo "pedestal = $&step"', "rusage time"]
-        text, _ = self.run("ramps", inline(ROOT / "benches/model/frontend.inc"), "\n".join(control),
+        text = self.run("ramps", inline(ROOT / "benches/model/frontend.inc"), "\n".join(control),
                            standard_cells=True)
-        figures = figures_of(text)
+        figures = readout.read_figures(text)
         runs = []
         for label, current in RAMP_CURRENTS.items():
-            run = {name: need(figures, f"{name}_{label}_0") for name in ("t_rel", "t_cross")}
+            run = {name: readout.need(figures, f"{name}_{label}_0") for name in ("t_rel", "t_cross")}
             runs.append(run | dict(current=current))
-        ramp = ramp_parameters(runs, vrst, v0, need(figures, "pedestal"))
+        ramp = ramp_parameters(runs, vrst, v0, readout.need(figures, "pedestal"))
         lags = []
         for label, current in RAMP_CURRENTS.items():
             phases = LAG_PHASES[label]
-            mean = sum(need(figures, f"lag_{label}_{round(100 * phase)}") for phase in phases) / len(phases) - 0.5
+            mean = sum(readout.need(figures, f"lag_{label}_{round(100 * phase)}") for phase in phases) / len(phases) - 0.5
             lags.append((current / ramp["capacitance"], mean))
         return ramp | lag_parameters(lags), runs, lags
 
@@ -452,12 +441,10 @@ class Bench:
                     "let index = 0", "while index < points",
                     "  let f = frequency[index]", "  let d = onoise_spectrum[index]",
                     '  echo "noise_point = $&f $&d"', "  let index = index + 1", "end", "rusage time"]
-        text, both = self.run("rest", inline(ROOT / "benches/model/leak_noise.inc"), "\n".join(control))
-        if "Transient op" in both:
-            raise BadInput("an operating point of the rest deck converged only through a transient")
-        figures = figures_of(text)
-        leak = ((need(figures, "leak_low_v"), need(figures, "leak_low")),
-                (need(figures, "leak_high_v"), need(figures, "leak_high")))
+        text = self.run("rest", inline(ROOT / "benches/model/leak_noise.inc"), "\n".join(control), steady=True)
+        figures = readout.read_figures(text)
+        leak = ((readout.need(figures, "leak_low_v"), readout.need(figures, "leak_low")),
+                (readout.need(figures, "leak_high_v"), readout.need(figures, "leak_high")))
         return leak, noise_of(text)
 
     # whole channel
@@ -469,10 +456,10 @@ class Bench:
         control = []
         for label in ("300n", "100n"):
             control += [f"alterparam ifar = {label}", f'set label = "{label}"', frame_read]
-        text, _ = self.run("channel", body, "\n".join(control), standard_cells=True, minutes=60)
-        figures = figures_of(text)
+        text = self.run("channel", body, "\n".join(control), standard_cells=True, minutes=60)
+        figures = readout.read_figures(text)
         counts = {label: readout.count_of(figures, label) for label in ("300n", "100n")}
-        simulated = sum(need(figures, f"stop_us_{label}") for label in counts)
+        simulated = sum(readout.need(figures, f"stop_us_{label}") for label in counts)
         return counts, simulated
 
 

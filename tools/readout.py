@@ -54,17 +54,17 @@ def count_of(figures, label):
     return count
 
 
-def gain(calibration_count, current=CALIBRATION_A, lag=READING_OFFSET_CLOCKS):
-    """G of I = G / (COUNT - 0.5 - L - D), from one frame at a known current."""
-    return current * (calibration_count - 0.5 - lag)
+def gain(calibration_count, current=CALIBRATION_A, offset=READING_OFFSET_CLOCKS):
+    """G of I = G / (COUNT - 0.5 - L - D), from one frame at a known current; offset is L + D."""
+    return current * (calibration_count - 0.5 - offset)
 
 
-def reading(count, gain_value, lag=READING_OFFSET_CLOCKS):
-    return gain_value / (count - 0.5 - lag)
+def reading(count, gain_value, offset=READING_OFFSET_CLOCKS):
+    return gain_value / (count - 0.5 - offset)
 
 
-def error_pct(count, gain_value, current, lag=READING_OFFSET_CLOCKS):
-    return 100 * (reading(count, gain_value, lag) / current - 1)
+def error_pct(count, gain_value, current, offset=READING_OFFSET_CLOCKS):
+    return 100 * (reading(count, gain_value, offset) / current - 1)
 
 
 def worst(errors):

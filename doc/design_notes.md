@@ -190,3 +190,6 @@ The model's noise is an estimate from .noise, because ngspice has no periodic no
 
 ## Model ramps sized for the expected charge
 The first run of the planted integrator fault (C_int at twice its area, slow corner, `signoff sim` on a patched copy) stopped the model bench with failed measurements: each ramp's window was sized for 200 fF, and with 375 fF no ramp reached V0 before its end. A fault that only crashes a bench says nothing of the figure it should move. Each ramp now runs until the comparator has decided, inside a window for four times the expected charge. The patched copy then read 374.8 fF and a lowest converted current of 22.2 pA at slow, above the 20 pA of row range_20p, while the model still agreed with its own frames within 0.24 points.
+
+## First cuts of the model's decks
+Two faults of the model bench's own decks showed in its first runs at tt and slow (`signoff sim`, extracted front end). The lag runs first started VINT 0.1 V above V0, as the lag bench does at 1.5 V, but near 1.1 V the reset PMOS, with its n-well at VDDA, is held off by its body effect, and VINT sat at -0.65 V before the release. The lag now comes from full-swing ramps from VRST, released at quarter-clock steps. At slow, the reference deck's figure for code 242 was lost because ngspice's notes, written to the same file, landed in the middle of the printed line. Each deck now writes its printed figures and ngspice's notes to separate files, and both are searched for errors.
