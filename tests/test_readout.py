@@ -8,6 +8,7 @@ CASES = Path(__file__).parent / "cases"
 LAG = readout.COMPARATOR_LAG_CLOCKS
 OFFSET = readout.READING_OFFSET_CLOCKS
 COST = "Total analysis time (seconds) = 10\nstop_us_quiet = 2\n"
+IN_RANGE = "over_quiet = 0\nover_ripple = 0\nover_cal = 0\n" + "".join(f"over_code{code} = 0\n" for code in range(3, 16))
 
 
 def test_gain_and_error_known_answer():
@@ -53,9 +54,9 @@ def test_convert_log():
 
 def test_ripple_sign():
     # a reading that crosses later under ripple is lower, so the shift is negative
-    assert readout.ripple("count_quiet = 2000\ncount_ripple = 2020\n" + COST)["shift_pct"] < 0
-    assert readout.ripple("count_quiet = 2020\ncount_ripple = 2000\n" + COST)["shift_pct"] > 0
-    assert readout.ripple("count_quiet = 2000\ncount_ripple = 1000\n" + COST)["shift_pct"] == pytest.approx(
+    assert readout.ripple("count_quiet = 2000\ncount_ripple = 2020\n" + COST + IN_RANGE)["shift_pct"] < 0
+    assert readout.ripple("count_quiet = 2020\ncount_ripple = 2000\n" + COST + IN_RANGE)["shift_pct"] > 0
+    assert readout.ripple("count_quiet = 2000\ncount_ripple = 1000\n" + COST + IN_RANGE)["shift_pct"] == pytest.approx(
         100 * ((1999.5 - OFFSET) / (999.5 - OFFSET) - 1))
 
 
@@ -67,7 +68,7 @@ def test_worst_in_both_orders():
 
 
 def make_testmode_log(counts):
-    return "\n".join([COST, "count_cal = 667"] + [f"count_code{code} = {count}" for code, count in counts.items()])
+    return "\n".join([COST, IN_RANGE, "count_cal = 667"] + [f"count_code{code} = {count}" for code, count in counts.items()])
 
 
 def test_testmode_picks_worst_codes():
@@ -92,6 +93,20 @@ def test_garbled_or_missing_input_fails(text, why):
 def test_under_range_run_fails():
     text = (CASES / "convert_run.log").read_text().replace("under_100n = 0", "under_100n = 1")
     with pytest.raises(readout.BadInput, match="under range"):
+        readout.convert(text)
+
+
+def test_over_range_calibration_fails():
+    text = (CASES / "convert_run.log").read_text().replace("over_300n = 0", "over_300n = 1")
+    with pytest.raises(readout.BadInput, match="over range"):
+        readout.convert(text)
+    with pytest.raises(readout.BadInput, match="over range"):
+        readout.testmode(make_testmode_log({code: 300 for code in range(3, 16)}).replace("over_cal = 0", "over_cal = 1"))
+
+
+def test_frame_without_range_flag_fails():
+    text = (CASES / "convert_run.log").read_text().replace("over_100n = 0\n", "")
+    with pytest.raises(readout.BadInput, match="over_100n"):
         readout.convert(text)
 
 

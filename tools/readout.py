@@ -51,6 +51,9 @@ def count_of(figures, label):
         raise BadInput(f"count_{label} = {count} is no count")
     if figures.get(f"under_{label}", 0):
         raise BadInput(f"the {label} run ended under range")
+    # An over-range frame stops at the first sample, so its count says nothing of the current.
+    if need(figures, f"over_{label}"):
+        raise BadInput(f"the {label} run was flagged over range")
     return count
 
 
