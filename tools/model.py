@@ -320,6 +320,19 @@ def inline(path):
     return "\n".join(lines)
 
 
+CODE_BITS = [(f"b{i}", lambda code, i=i: code >> i & 1) for i in range(5)]
+CODE_BITS += [(f"t{i}", lambda code, i=i: (code >> 5) >= i) for i in range(1, 8)]
+
+
+def code_control(code):
+    """alter lines that set the reference deck's bit sources to a code; the vector logic holds VDDD."""
+    control = []
+    for name, on in CODE_BITS:
+        control.append(f"alter v{name} dc = {'$&logic' if on(code) else '0'}")
+        control.append(f"alter v{name}n dc = {'0' if on(code) else '$&logic'}")
+    return control
+
+
 class Bench:
     def __init__(self, folder):
         self.folder = folder
@@ -358,19 +371,14 @@ class Bench:
 
     # reference path
     def reference(self):
-        bits = [(f"b{i}", lambda code, i=i: code >> i & 1) for i in range(5)]
-        bits += [(f"t{i}", lambda code, i=i: (code >> 5) >= i) for i in range(1, 8)]
         control = ["option noopiter", "let logic = @vb0n[dc]"]
         for code in LEVEL_CODES:
-            for name, on in bits:
-                control.append(f"alter v{name} dc = {'$&logic' if on(code) else '0'}")
-                control.append(f"alter v{name}n dc = {'0' if on(code) else '$&logic'}")
+            control += code_control(code)
             control += ["op", "let value = v(vref)", f'echo "level_{code} = $&value"']
             if code == 0:
                 control += ["let value = v(vrst)", 'echo "vrst = $&value"']
         # back to code 0, then track and hold
-        for name, _ in bits:
-            control += [f"alter v{name} dc = 0", f"alter v{name}n dc = $&logic"]
+        control += code_control(0)
         control += ["alterparam hold = 1", "reset", "tran 1n 1u",
                     "meas tran tracked find v(vref) at=0.45u", "meas tran held find v(vref) at=0.95u",
                     "let value = held - tracked", 'echo "hold_pedestal = $&value"', "rusage time"]
