@@ -35,13 +35,15 @@ rsol we ele 1T
 cdl ele 0 100p
 
 * INJECTOR CONTROLS
-* TEST rises at 1 us with code 3, TCODE steps to 15 at 200 us and back to 3 at 260 us. Each control
-* reaches its shifter through a kit buffer and inverter, as from the controller.
-vtest test_s 0 pwl(0 0 1u 0 1.0001u {hi})
-vtc0 tc0_s 0 pwl(0 0 1u 0 1.0001u {hi})
-vtc1 tc1_s 0 pwl(0 0 1u 0 1.0001u {hi})
-vtc2 tc2_s 0 pwl(0 0 200u 0 200.0001u {hi} 260u {hi} 260.0001u 0)
-vtc3 tc3_s 0 pwl(0 0 200u 0 200.0001u {hi} 260u {hi} 260.0001u 0)
+* TEST low to 500 us, then TEST with code 3 for 820 us, code 15 for 40 us and code 3 for 40 us. Each
+* control reaches its shifter through a kit buffer and inverter, as from the controller. The DC values
+* are used by the operating points alone, which take the level of each code.
+.param t_test=500u t_up=1320u t_down=1360u t_end=1400u
+vtest test_s 0 dc 0 pwl(0 0 {t_test} 0 {t_test+0.1n} {hi})
+vtc0 tc0_s 0 dc 0 pwl(0 0 {t_test} 0 {t_test+0.1n} {hi})
+vtc1 tc1_s 0 dc 0 pwl(0 0 {t_test} 0 {t_test+0.1n} {hi})
+vtc2 tc2_s 0 dc 0 pwl(0 0 {t_up} 0 {t_up+0.1n} {hi} {t_down} {hi} {t_down+0.1n} 0)
+vtc3 tc3_s 0 dc 0 pwl(0 0 {t_up} 0 {t_up+0.1n} {hi} {t_down} {hi} {t_down+0.1n} 0)
 xbt test_t test_s vddd 0 sg13g2_buf_2
 xit test_n test_s vddd 0 sg13g2_inv_2
 xb0 tc0_t tc0_s vddd 0 sg13g2_buf_2
@@ -63,27 +65,39 @@ xfe vset we vrst vref rst rstb clk en cmp ib_ota ib_cmp vdda vddd 0 elb_frontend
 ccmp cmp 0 5f
 xinj we inj_en inj_enb inj0 inj1 inj2 inj3 ib_inj vdda 0 elb_injector
 
-.control
-save v(we) v(vset) v(xfe.gate)
-tran 20n 320u 0 100n
+* STATE WITH TEST LOW
+* With the injector off and the pin open, WE has no DC path and an operating point has no unique
+* answer, so the transient starts from a stated state instead. The last frame held WE at VSET, with
+* the damping capacitor and the electrode side charged to it, and M1's gate at the OTA's 0.2 V floor,
+* where it sits at the lowest currents. The gate starts at the floor rather than at the 0 V rail
+* that an operating point or its transient fallback finds. The 500 us with TEST low bring the gate
+* within 0.1 mV of where the loop then holds it, and the figure gate_drift_mv shows what is left.
+.ic v(we)={vset} v(ele)={vset} v(xfe.damp)={vset} v(xfe.gate)=0.2
 
-* SETTLING
-* Each window ends at the next change or at the end of the run, and its last value is taken as settled.
-* A window that has not settled by its end reports its full length, which fails its row.
-let gate_floor_v = v(xfe.gate)[0]
-meas tran we_entry_v find v(we) at=199.9u
-meas tran we_up_v find v(we) at=259.9u
-meas tran we_down_v find v(we) at=320u
-let out_entry = (abs(v(we) - we_entry_v) gt 0.1m) * (time gt 1u) * (time lt 199.9u)
-let out_up = (abs(v(we) - we_up_v) gt 0.1m) * (time gt 200u) * (time lt 259.9u)
-let out_down = (abs(v(we) - we_down_v) gt 0.1m) * (time gt 260u)
-let entry_settle_us = (vecmax(out_entry * time) - 1u) * 1e6
-let up_settle_us = (vecmax(out_up * time) - 200u) * 1e6
-let down_settle_us = (vecmax(out_down * time) - 260u) * 1e6
-echo "gate_floor_v = $&gate_floor_v"
-echo "entry_settle_us = $&entry_settle_us"
-echo "code_up_settle_us = $&up_settle_us"
-echo "code_down_settle_us = $&down_settle_us"
+.control
+save v(we) v(xfe.gate) v(test_s) v(tc3_s)
+let logic = @vddd[dc]
+
+* DC LEVELS WITH THE INJECTOR ON
+alter vtest dc = $&logic
+alter vtc0 dc = $&logic
+alter vtc1 dc = $&logic
+op
+wrdata test_entry_dc3.txt v(we) v(xfe.gate)
+alter vtc2 dc = $&logic
+alter vtc3 dc = $&logic
+op
+wrdata test_entry_dc15.txt v(we) v(xfe.gate)
+
+* ENTRY AND CODE STEPS
+alter vtest dc = 0
+alter vtc0 dc = 0
+alter vtc1 dc = 0
+alter vtc2 dc = 0
+alter vtc3 dc = 0
+tran 20n 1400u 0 200n
+wrdata test_entry_we.txt v(we) v(xfe.gate) v(test_s) v(tc3_s)
+rusage time
 .endc
 
 .end
