@@ -96,8 +96,8 @@ Review of the first cut
    * - 14
      - The comparator and sample-and-hold benches tested 1.0 and 1.9 V, but at the slow corner V0 is 1.10 V and the reference reaches 2.15 V.
      - minor
-     - The benches take V0 and the top code's level from the DAC at each corner.
-     - comparator and sample_hold benches at every corner
+     - The sample-and-hold bench takes V0 and the top code's level from the DAC at each corner. The comparator bench kept fixed 1.0 and 1.9 V until finding 24, and now takes both levels from operating points of the reference path at each corner and mismatch sample.
+     - sample_hold bench at every corner; comparator and comparator_offset benches (finding 24)
    * - 15
      - The injector registers had no power-up value, so Icarus shows X until the first clock under reset.
      - major

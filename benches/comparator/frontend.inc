@@ -40,4 +40,4 @@ rsol we ele 50k
 cdl ele 0 100p
 
 xfe vset we vrst vref rst rstb clk en cmp ib_ota ib_cmp vdda vddd 0 elb_frontend
-.ic v(xfe.vint)={vlevel}
+.ic v(xfe.vint)={vlevel} v(we)=0.7 v(ele)=0.7 v(xfe.damp)=0.7 v(xfe.gate)=0.2
