@@ -123,3 +123,83 @@ Review of the first cut
      - minor
      - Figures taken from the runs that make them, and the test case marked as synthetic.
      - README; tests/cases/convert_run.log
+
+Review of the complete channel
+------------------------------
+
+Every row of the specification was met in CI on the extracted front end when the landed design was read again, by one reader on the circuits, benches and measurement code (with one short lag run at tt) and one on the drawn front end (its script, the GDS, the extracted netlist and the kit's antenna, latch-up and well decks). The plan's changes for these findings were then read by one more reviewer by hand calculation (findings 28 to 32).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The conversion rows rest on the reading's constants L = 2.29 and D = 1.6 clocks, each the middle of figures from the runs that judge them, and no row holds D. D was measured only at VSET 0.7 V, the open-pin ramp delay not at all, and 30 nA reads 0.7 to 1.3 points above the model.
+     - major
+     - A ramp bench on the extracted front end alone, released by the level shifter's real edges, fits the charge line through the crossings against 1/I and holds L + D at each slope with the electrode at VSET 0.4 and 0.7 V. The stiffer OTA that shrinks D at its cause is later work.
+     - RAMP_ROWS
+   * - 21
+     - test_entry_settle could not fail: its window ended at 199.9 us and settling was taken against WE's own end value. Its operating point fell back to a transient and failed at slow-cold-high.
+     - major (bench blind)
+     - Settling against WE's DC level at each code from an operating point with the injector on, an 820 us entry window that reports its whole length when WE ends outside 0.1 mV, the TEST-low state from a transient with a stated initial condition, and a run that fell back to a transient fails.
+     - rows test_entry_settle, test_code_up_settle and test_code_down_settle at every corner and both VSET; the four crossings, run once; a scratch copy with WE pulled off its level missed test_entry_settle (820 us)
+   * - 22
+     - Power had 0.6% of margin (268.3 uW against 270 uW), because the drawn comparator switches about 80 fF more than its schematic and the reset buffer was halved to fit.
+     - major (margin)
+     - The comparator budgeted by its switched capacitance, at most 90 fF a cycle on the drawn cell; the reset buffer's current back only with that saving; power at most 243 uW at tt.
+     - POWER_ROWS
+   * - 23
+     - The drawn comparator was not symmetric: unequal follower wells and wiring (61.65 against 43.66 fF), follow_p beside the VDDA rail, no guard rings, and the RSTB riser 0.3 um from VRST for 68 um.
+     - major
+     - Followers in four equal wells, mirror-image routing of the follower and preamplifier outputs between VSS shields, p+ guard rings strapped to VSS, a VSS lane between RSTB and VRST, and a systematic-offset row on the drawn cell.
+     - WIRING_ROWS
+   * - 24
+     - The comparator's rows judged its schematic at fixed 1.0 and 1.9 V from 6 samples, so the drawn cell, the slow corner's levels and the offset's upper bound went unseen.
+     - major (bench blind)
+     - The comparator bench runs the drawn comparator inside the extracted front end at the corner's V0 and code-255 levels, on the floating integrator, with 30 mismatch samples for the offset at each level.
+     - CMP_ROWS
+   * - 25
+     - The bottom of the range is not resolved in one frame (22 to 28% rms at 20 pA), and the release pedestal with the level shifter's edges is -1.09 to +4.11 mV.
+     - major (product)
+     - The release pedestal with real edges reported at every corner and the reset dummy balanced against them. The OTA's noise and the low-current loop are later work.
+     - PEDESTAL_ROWS
+   * - 26
+     - Smaller points: readout accepted an over-range calibration frame, the ripple bench tests one clock phase, the design notes gave stale front-end dimensions.
+     - minor
+     - An over-range frame is refused by the readout; the ripple on the other clock phase run once; figures taken from the runs.
+     - tests/test_readout.py; the ripple on the other clock phase at tt, run once outside CI (design notes)
+   * - 27
+     - The CI run of the last landing took 86 minutes on 8 cores against CI's 120-minute limit, and more blocks drawn later add again.
+     - major (CI)
+     - The whole-channel decks cut by measured levers, with the CI run's wall and CPU time printed.
+     - open: the cost work that follows this change (signoff/pending, cost)
+   * - 28
+     - Halving the DAC's unit current to save power doubles the sample-and-hold's tracking time constant and breaks the step-timing rows.
+     - major
+     - The DAC stays as it is.
+     - rows reference_step_err_clk and late_frame_late
+   * - 29
+     - The comparator cannot meet 20 uA at 3.3 V and 100 MHz with its drawn wiring, and restoring the reset buffer first reads 281 uW.
+     - major
+     - Budget by switched capacitance (6.4 uA static and at most 90 fF, about 30 uA clocked); the buffer's current back only with the saving.
+     - POWER_ROWS
+   * - 30
+     - Rows of ±0.5 clock on D and L separately are too tight at 30 nA and too loose together at 600 nA.
+     - major
+     - L + D together within ±0.5 clock at the 300 and 600 nA slopes, from a charge line fitted against 1/I on the same ramps, and ±3 clocks at 30 nA.
+     - RAMP_ROWS
+   * - 31
+     - A 4 kHz mode by its table alone fails, because compressed steps come closer than the 100-clock code lead.
+     - major
+     - The code lead becomes a mode parameter when that mode is built.
+     - not built yet (later work)
+   * - 32
+     - 30 minutes on 8 cores and 4 CPU hours cannot hold the listed decks.
+     - major (CI)
+     - A table of every deck first, then the whole-channel decks cut and the long decks split.
+     - open: the cost work that follows this change (signoff/pending, cost)

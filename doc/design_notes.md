@@ -179,11 +179,12 @@ Every current above 6 nA crosses V0 about 1.5 clocks later than C dV / I after t
 The rest deck holds VINT with a source on its own net and reads the leakage from that source's current. At the slow corner, without help, no stepping method converged at any level, and the transient fallback found a false state in which 1.5 uA left VINT. A shunt of 1e15 Ohm on every node (at most 2 fA at VINT) made the lower level converge, and the upper level converged up to 1.9 V when it started from the lower one's solution. Above about 2.0 V the false state came back. The upper level is therefore seven tenths of the way from V0 to VRST, and the model draws the leakage as a straight line through the two levels. The injector is left out of this deck, because with it no level converged at tt either. Its own bench holds its off leakage at 70 C.
 
 ## Test-entry operating point at the slow-cold-high crossing
-At the slow-cold-high crossing with VSET at 0.4 V, the test-entry bench's operating point failed every stepping method, and the transient fallback put WE at 0.871 V with the OTA output at 13 nV (`signoff sim` of the crossings configuration, then copies of its deck run with ngspice). Attempts on those copies:
-1. `option noopiter`, so every operating point starts with gmin stepping: failed, and the transient fallback failed too.
-2. A nodeset of the OTA output at 0.2 V and WE at 0.4 V, alone and with noopiter: failed, transient fallback as above.
-3. gmin 1e-15 with noopiter: failed, transient fallback as above.
-A 1 TOhm leak from WE to VSS converged at once, but the loop then holds WE at 0.4 V with the OTA output at 0.68 V, which is not the state that the bench must start from (the OTA at its floor), so we did not take it. The item stays in signoff/pending.
+At the slow-cold-high crossing with VSET at 0.4 V, the test-entry bench's operating point failed every stepping method, and the transient fallback put WE at 0.871 V with the OTA output at 13 nV (`signoff sim` of the crossings configuration, then copies of its deck run with ngspice). Three attempts on those copies failed: `option noopiter`, a nodeset of the OTA output at 0.2 V and WE at 0.4 V, and gmin 1e-15 with noopiter. A 1 TOhm leak from WE to VSS converged, but put the OTA output at 0.68 V, which is not the state that the bench must start from.
+
+The cause is that with TEST low and the pin open, WE has no DC path at all (1 TOhm, the damping capacitor, M1 off), so the operating point has no unique answer. The bench no longer takes one there. WE's DC level at each code comes from an operating point with the injector on at codes 3 and 15, where M1 carries 120 or 600 nA and the loop has one solution. The state with TEST low comes from a transient started by a stated initial condition (WE, the damping node and the electrode side at VSET, M1's gate at the OTA's 0.2 V floor), with TEST low for 500 us. A post script (tools/test_entry.py) fails the run when the log shows a transient fallback. Every operating point then converged by gmin stepping at tt, slow, fast and the four crossings, both VSET (`signoff sim`, extracted front end, 9288905).
+
+## Test-entry bench that could not fail
+The old test-entry bench ended its entry window at 199.9 us, against the 800 us that the frame held in reset allows, and took "settled" against WE's own value at the end of that window, so a WE stuck anywhere read as settled. Settling is now taken against the DC level of WE at the code, over an entry window of 820 us and code windows of 40 us, and a window that WE ends outside 0.1 mV reports its whole length. A scratch copy with 10 MOhm from WE to VDDA (about 290 nA against the 120 nA of code 3) read 820 us at both VSET and missed test_entry_settle, WE ending 21.5 and 22.0 mV off its level (tt, 9288905). On the product the entry settles in 22.2 to 28.9 us and each code step within 4.9 to 8.27 us over tt, slow, fast and the four crossings, the 8.27 us at fast with slow passives. Started from the 0 V rail instead of the floor, the gate moved the entry figure by less than 2 us (slow-cold-high).
 
 ## Noise at the bottom of the range
 The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The rest deck holds VINT at the top of the window with 20 pA into the electrode and reads the noise current into VINT. At tt it peaks near 1 kHz at 0.6 pA/√Hz, thirty times the architecture's budget of 0.02 pA/√Hz. At 20 pA, M1 has about 0.6 nS of transconductance and the conveyor loop keeps only 16.7 degrees of margin (loop_20p), so the OTA's noise across the electrode's 100 pF is amplified near the loop's crossover. Weighted by the integrator over a 750 us window, one 20 pA frame reads with 23% rms at tt and 22% at slow (model bench, `signoff sim`, extracted front end), while the systematic error there is within 6%. Averaging 16 frames (13 ms) brings it to about 6%. No row binds the noise. It stands in the datasheet, and a conveyor with more loop margin at pA currents is the way to lower it.
@@ -193,3 +194,9 @@ The first run of the planted integrator fault (C_int at twice its area, slow cor
 
 ## First cuts of the model's decks
 Two faults of the model bench's own decks showed in its first runs at tt and slow (`signoff sim`, extracted front end). The lag runs first started VINT 0.1 V above V0, as the lag bench does at 1.5 V, but near 1.1 V the reset PMOS, with its n-well at VDDA, is held off by its body effect, and VINT sat at -0.65 V before the release. The lag now comes from full-swing ramps from VRST, released at quarter-clock steps. At slow, the reference deck's figure for code 242 was lost because ngspice's notes, written to the same file, landed in the middle of the printed line. Each deck now writes its printed figures and ngspice's notes to separate files, and both are searched for errors.
+
+## Comparator judged on the drawn cell
+The comparator's rows had judged its schematic at fixed 1.0 and 1.9 V, with INN driven from 100 kOhm and about 130 fF. The comparator bench (tools/comparator.py) now runs the drawn comparator inside the extracted front end at the corner's V0 and code-255 levels, which operating points of the reference path give at each corner and mismatch sample. The electrode carries no current, so the OTA parks M1 at its floor and VINT floats on the integrator's own 200 fF at a level set by `.ic`. VREF steps 10 mV either side for the delays and then ramps through VINT both ways, and the offset is the mean of VREF less VINT at the two deciding clock edges, so the lag drops out.
+
+Its first run at slow stopped with failed measurements. With the electrode at rest and the reset off, WE, the electrode side and M1's gate have no DC path, so the operating point had no unique answer and VINT sat near 10 mV. The `.ic` line now states WE, the electrode side and the damping node at VSET and M1's gate at the OTA's floor as well.
+
