@@ -556,26 +556,29 @@ POWER = {"VSS": 0.6, "VDDA": 0.6, "VDDD": 0.6}
 
 # CHANNEL TRACKS
 # Bottom to top in each band. VINT keeps an empty slot on each side of it before its
-# VSS shields, which roughly halved its coupling to them. The follower outputs and the
-# preamplifier outputs never take neighbouring tracks, and nbias keeps an empty track
-# off each preamplifier output, whose capacitance sets the comparator's lag.
+# VSS shields, which roughly halved its coupling to them. Each follower output and each
+# preamplifier output lies between VSS shields with an empty track on each side, its
+# partner's surroundings drawn as its mirror image, and none runs beside a supply track. nbias keeps an empty track off each
+# preamplifier output, whose capacitance sets the comparator's lag.
 BANDS = [
     Band(["VSS", "WE", "gate", "VDDA"]
          + slots(local("bn", "fa", "xa", "cn", "cp", "xb", "fb"),
-                 [("VRST", CMP + "follow_p"), "RSTB", "RST", "VREF", CMP + "follow_n"])
+                 ["VRST", "RSTB", "RST", "VREF", "VSS/5", "spacer/10", CMP + "follow_p", "spacer/11", "VSS/6",
+                  "spacer/12", CMP + "follow_n", "spacer/13", "VSS/7"])
          + ["VSS/1", "spacer/1", "vint", "spacer/2", "VSS/2"], POWER),
     Band(["VSS", "VDDA", "gate"]
          + slots(local("xa", "pa", "xb", "cp", "IB_OTA", "tail", "cn", "pb"),
-                 [CMP + name for name in ("follow_p", "casc_p", "tail", "casc_n", "follow_n", "pre_p")]
-                 + ["spacer/8", CMP + "nbias", "spacer/9", CMP + "pre_n"]),
+                 ["VSS/8", "spacer/14", CMP + "follow_p", "spacer/15", "VSS/9", CMP + "casc_p", CMP + "tail",
+                  CMP + "casc_n", "VSS/10", "spacer/16", CMP + "follow_n", "spacer/17", "VSS/11", "spacer/18",
+                  CMP + "pre_p", "spacer/8", CMP + "nbias", "spacer/9", CMP + "pre_n", "spacer/19", "VSS/12"]),
          POWER),
     Band(["VSS"]
          + [("WE", CMP + "arm_x_p", CMP + "gate_mid"),
             (OTA + "tail", CMP + "pre_p", CMP + "follow_p"),
             (OTA + "fa", CMP + "arm_tail", "IB_CMP"),
             (OTA + "fb", CMP + "pre_n", CMP + "follow_n"),
-            ("VSET", CMP + "arm_x_n", CMP + "nbias"),
-            (CMP + "arm_foot", CMP + "sr_b_mid"),
+            ("VSET", CMP + "arm_x_n"),
+            (CMP + "arm_foot", CMP + "sr_b_mid", CMP + "nbias"),
             ("CMP", CMP + "set_b", CMP + "clk_nd"),
             (CMP + "hold_b", CMP + "clk_d"),
             (CMP + "hold", CMP + "shift_a", "CLK"),
@@ -652,8 +655,12 @@ class Conveyor:
 
     def wiring(self):
         b1, b2, _, _ = BANDS
+        # A VSS lane between the VRST and RSTB risers, which otherwise ran side by side
+        # up to the pins and put 11.9 fF of the reset edge on VRST.
         lanes = iter(self.x1 - 0.6 * index for index in range(10))
-        for net in ("VRST", "RSTB", "RST"):
+        to_top("VRST", next(lanes), (b1,))
+        riser("VSS", next(lanes), ((b1, "VSS"),), y_high=FRAME["top"] - 1.0)
+        for net in ("RSTB", "RST"):
             to_top(net, next(lanes), (b1,))
 
         # C_INT
@@ -680,17 +687,19 @@ class Comparator:
         follow_p, follow_n = CMP + "follow_p", CMP + "follow_n"
 
         # INPUT FOLLOWERS
-        # A B B A across three wells: the two halves of the VINT follower share the
-        # middle well, each half of the VREF follower has a well of its own.
-        def follower_well(device, units, well, x):
-            row = [Mos(device, 1, dummy=well)] + [Mos(device, halves(device)) for _ in range(units)] + [Mos(device, 1, dummy=well)]
+        # A B B A in four equal wells, each with one half of a follower and a dummy at
+        # both ends. Magic leaves the n-well junction out of the extraction, so only equal
+        # wells keep that term equal on both outputs.
+        def follower_well(device, well, x):
+            row = [Mos(device, 1, dummy=well), Mos(device, halves(device)), Mos(device, 1, dummy=well)]
             return b1.group(row, x, well=well)
 
-        self.wells = [x]
-        end = follower_well(p, 1, follow_p, x)
-        self.wells.append(end + 2.5)
-        end = follower_well(n, 2, follow_n, end + 2.5)
-        end1 = follower_well(p, 1, follow_p, end + 2.5)
+        self.wells = []
+        end = x - 2.5
+        for device, well in ((p, follow_p), (n, follow_n), (n, follow_n), (p, follow_p)):
+            self.wells.append(end + 2.5)
+            end = follower_well(device, well, end + 2.5)
+        end1 = end
 
         # PREAMPLIFIER
         # The dummies are tied to VSS, not to the tail. Magic gives a device whose source
@@ -822,6 +831,26 @@ class Comparator:
             riser("VDDA", FRAME["vdda_x"], (b3,), y_high=left[1])
             via_stack(net, right[0], right[1], "Metal1", "Metal4")
             riser(net, right[0], (b2,), y_high=right[1])
+
+        # MATCHED TRACKS AND SHIELDS
+        # Both nets of a pair run the same length in every channel, whichever devices
+        # they reach, and the VSS shields beside them run as far. The shields are tied
+        # on the block's VSS riser.
+        tie = self.x0 - 1.6
+        ends = []
+        for band, pair, shields in ((b1, "follow", ("VSS/5", "VSS/6", "VSS/7")),
+                                    (b2, "follow", ("VSS/8", "VSS/9", "VSS/10", "VSS/11")),
+                                    (b2, "pre", ("VSS/11", "VSS/12")),
+                                    (b3, "follow", ())):
+            channel = band.channel
+            nets = (CMP + pair + "_p", CMP + pair + "_n")
+            xs = channel.points[nets[0]] + channel.points[nets[1]]
+            for net in nets:
+                channel.points[net].extend([min(xs), max(xs)])
+            for track in shields:
+                channel.points.setdefault(track, []).extend([tie, max(xs) + 1.0])
+                ends.append((band, track))
+        riser("VSS", tie, sorted(set(ends), key=lambda end: end[0].channel.y[end[1]]))
 
 
 def damping(ota):
