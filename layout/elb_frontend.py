@@ -715,6 +715,7 @@ class Comparator:
 
         self.digital_x = end + 2.5
         end3, end4 = self.latch_and_clock(self.digital_x)
+        self.analog_x1 = max(end1, end2)
         self.x1 = max(end1, end2, end3, end4)
 
     # LATCH AND CLOCK
@@ -908,6 +909,47 @@ def shields(x):
     riser("VSS", x, ((BANDS[0], "VSS"), (BANDS[0], "VSS/1"), (BANDS[0], "VSS/2")))
 
 
+def guard_ring(x1, y1, x2, y2, width=0.6):
+    """A p+ substrate ring in Activ and Metal1 from (x1, y1) to (x2, y2), contacted all round."""
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1 + width, x1 + width, y2 - width), (x2 - width, y1 + width, x2, y2 - width)]
+    for left, bottom, right, upper in sides:
+        rect("Activ", left, bottom, right, upper)
+        rect("Metal1", left, bottom, right, upper)
+        rect("pSD", left - 0.18, bottom - 0.18, right + 0.18, upper + 0.18)
+    half = 0.08
+    pitch = 0.5
+    for bottom in (y1, y2 - width):
+        count = int((x2 - x1 - 0.6) / pitch) + 1
+        for index in range(count):
+            x = x1 + 0.3 + index * pitch
+            rect("Cont", x - half, bottom + width / 2 - half, x + half, bottom + width / 2 + half)
+    for left in (x1, x2 - width):
+        count = int((y2 - y1 - 2 * width - 0.6) / pitch) + 1
+        for index in range(count):
+            y = y1 + width + 0.3 + index * pitch
+            rect("Cont", left + width / 2 - half, y - half, left + width / 2 + half, y + half)
+
+
+def guard_rings(comparator):
+    """One VSS ring round the followers and the preamplifier, and one round the clocked section."""
+    b1, b2, b3, b4 = BANDS
+
+    # FOLLOWERS AND PREAMPLIFIER
+    # The ring keeps 0.95 um off every n-well and is strapped to the VSS tracks of both
+    # channels on the block's VSS riser.
+    x1, x2 = comparator.x0 - 1.55, comparator.analog_x1 + 1.55
+    guard_ring(x1, b1.y - 4.15, x2, b2.channel.top)
+    for band in (b1, b2):
+        via_stack("VSS", comparator.x0 - 1.6, band.channel.y["VSS"], "Metal1", "Metal3")
+
+    # CLOCKED SECTION
+    # The lower side abuts the latch's own substrate tap, which ties the ring to VSS.
+    x1, x2 = comparator.digital_x - 1.55, comparator.x1 + 1.55
+    guard_ring(x1, b3.y - 2.5, x2, b4.top + 2.25)
+    rect("Metal1", x1, b3.y - 1.95, x2, b3.y - 1.6)       # closes the notch against the tap's inset Metal1
+
+
 def build():
     ota = Ota(51.0)
     FRAME["vdda_x"] = ota.x0 - 0.2
@@ -917,10 +959,10 @@ def build():
     side = size("xdampc1", "w") + 1.2
     FRAME["damping"] = side + 4.5
     FRAME["zero"] = FRAME["damping"] + 2.0
-    y = FRAME["zero"] + 1.5
+    y = FRAME["zero"] + 4.0
     for band in BANDS:
         y = band.place(y) + 1.5
-    FRAME["loads"] = y
+    FRAME["loads"] = y + 2.0
     FRAME["top"] = y + 4.0
     for band in BANDS:
         band.draw()
@@ -931,6 +973,7 @@ def build():
     damping(ota)
     power([FRAME["vdda_x"] - 0.8, conveyor.x0 - 1.6, comparator.x0 - 1.6, comparator.x1 + 2.6])
     shields(conveyor.reset_x - 1.0)
+    guard_rings(comparator)
     for band in BANDS:
         band.channel.draw()
     check_drawn()
