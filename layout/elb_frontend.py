@@ -793,9 +793,10 @@ class Comparator:
         to_top("VREF", follow_p + 1.8, (b1,))
 
         # PINS OF THE LATCH AND CLOCK
-        # CMP leaves in the gap left of the latch, the clock and enable right of it, so
-        # that no pin crosses the PMOS row.
-        to_top("CMP", self.digital_x - 1.25, (b3,))
+        # CMP leaves left of the latch, the clock and enable right of it, so that no pin
+        # crosses the PMOS row. CMP keeps 1.2 um off the rising loads: between them it put
+        # 3.3 and 3.8 fF on the preamplifier outputs, which set the lag at the slow corner.
+        to_top("CMP", self.digital_x - 3.05, (b3,))
         for index, net in enumerate(("CLK", "EN", "VDDD")):
             to_top(net, self.x1 + 0.6 + 0.6 * index, (b3,))
 
