@@ -22,8 +22,8 @@ xpair_p casc_p follow_p tail VSS sg13_hv_nmos w=32u l=2.5u ng=4     ; 80 um2 for
 xpair_n casc_n follow_n tail VSS sg13_hv_nmos w=32u l=2.5u ng=4     ; matches xpair_p
 xcasc_p pre_p VDDA casc_p VSS sg13_hv_nmos w=10u l=1.5u ng=2     ; long for isolation from latch kicks
 xcasc_n pre_n VDDA casc_n VSS sg13_hv_nmos w=10u l=1.5u ng=2     ; matches xcasc_p
-xload_p VDDA pre_p VSS rhigh w=0.5u l=80u     ; 240 kOhm, gain near 10 with 40% less RC lag, whose spread over the rhigh corners dominates the lag
-xload_n VDDA pre_n VSS rhigh w=0.5u l=80u     ; matches xload_p
+xload_p VDDA pre_p VSS rhigh w=0.5u l=76.5u     ; 230 kOhm, gain near 9.6; its RC spread over the rhigh corners dominates the lag, and the shielded follower outputs added 0.15 clock at every corner
+xload_n VDDA pre_n VSS rhigh w=0.5u l=76.5u     ; matches xload_p
 
 * CLOCK GATING ON VDDD
 * CLK drives the foot of the NAND stack, the usual place for the late input. With EN
