@@ -200,3 +200,18 @@ The comparator's rows had judged its schematic at fixed 1.0 and 1.9 V, with INN 
 
 Its first run at slow stopped with failed measurements. With the electrode at rest and the reset off, WE, the electrode side and M1's gate have no DC path, so the operating point had no unique answer and VINT sat near 10 mV. The `.ic` line now states WE, the electrode side and the damping node at VSET and M1's gate at the OTA's floor as well.
 
+
+## Symmetric redraw of the comparator
+The drawn comparator was not symmetric. The follower outputs carried 61.65 fF (VREF side) against 43.67 fF (VINT side) of wiring, 14.50 against 0.82 fF of it to VDDA because follow_p's track lay 0.3 um from the rail, and the VINT follower's two halves shared one well of 328 um2 against 465 um2 for the VREF follower. The RSTB riser ran 0.3 um from the VRST riser for 68 um (11.9 fF). The followers now stand in four equal wells, the follower and preamplifier outputs run the same lengths between VSS shields with an empty track on each side, and a VSS lane separates the VRST and RSTB risers. The comparator_wiring bench (tools/wiring.py) reads the extracted netlist and holds the worst mismatch of the matched pairs.
+
+| pair (extracted wiring, fF) | before (5c149a8) | after (d630a15) |
+|---|---|---|
+| follow_p, follow_n | 61.65, 43.67 | 61.71, 61.02 |
+| their coupling to VDDA | 14.50, 0.82 | 2.60, 1.19 |
+| pre_p, pre_n | 13.61, 14.52 | 14.41, 14.00 |
+| worst mismatch | 34.15% | 2.89% |
+
+RSTB to VRST fell from 11.91 to 0.70 fF. VINT's own wiring grew from 37.68 to 40.79 fF, because its gate stubs now reach the two middle wells. Three faults on the way:
+- With the shields 0.3 um from the tracks, the follower outputs read 86.7 and 85.8 fF and the preamplifier outputs 19.6 and 20.0 fF. An empty track between each output and its shields brought them to the figures above. Double spacers in band 1 took only 2.3 fF more off the followers and added 0.9 fF to VINT, so they were dropped.
+- After the redraw the lag at slow read +0.553 clock at 300 nA against L (lag 2.843 clocks), over the half clock of comparator_lag_300n. follow_n had gained 17 fF, because its track now runs as long as follow_p's 88 um between the outer wells, and the CMP pin riser ran between the two load risers and put 3.3 and 3.8 fF on the preamplifier outputs. CMP now stands 1.2 um off the loads, and the loads are 230 kOhm (76.5 um) instead of 240 kOhm. The residuals are then +0.174 and -0.151 at tt, +0.353 and +0.147 at slow, +0.140 and -0.244 at fast (300 and 600 nA, lag bench, d630a15).
+- The guard rings' first DRC run failed M2.d on their 0.09 um2 Metal2 via pads, which are now the kit's via stack, and M1.b where the ring left a notch against the latch tap, which a Metal1 strip now closes.
