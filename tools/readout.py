@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from tools.reference_table import COMPARATOR_LAG_CLOCKS, READING_OFFSET_CLOCKS
+from tools.reference_table import CLOCK_PERIOD_S, COMPARATOR_LAG_CLOCKS, READING_OFFSET_CLOCKS
 
 CALIBRATION_A = 300e-9
 CONVERT_CURRENTS = {"100n": 100e-9, "600n": 600e-9, "30n": 30e-9}
@@ -136,7 +136,95 @@ def lag(text):
     return result
 
 
-KINDS = {"convert": convert, "lag": lag, "ripple": ripple, "testmode": testmode, "demo": demo}
+RAMP_FITS = {"electrode": ("100n", "300n", "600n"), "open": ("code3", "code8", "code15")}
+RAMP_EXTRA = {"electrode": ("30n",), "open": ()}
+RAMP_PHASES = 8
+_RAMP_LINE = re.compile(r"^(edge|cross|current)_(\w+?)_(\d+)_(clk|na)$")
+
+
+def ramp_runs(figures):
+    """Each ramp's phases as {label: {phase: (edge, cross, current)}}; a phase missing any of its three lines is
+    an error."""
+    seen = {}
+    for name in figures:
+        match = _RAMP_LINE.match(name)
+        if match:
+            seen.setdefault(match[2], set()).add(int(match[3]))
+    runs = {}
+    for label, phases in seen.items():
+        runs[label] = {}
+        for phase in sorted(phases):
+            if phase >= RAMP_PHASES:
+                raise BadInput(f"{label} has a phase {phase} beyond the clock")
+            edge = need(figures, f"edge_{label}_{phase}_clk")
+            cross = need(figures, f"cross_{label}_{phase}_clk")
+            current = 1e-9 * need(figures, f"current_{label}_{phase}_na")
+            if current <= 0:
+                raise BadInput(f"{label} ran at {current} A")
+            runs[label][phase] = (edge, cross, current)
+    return runs
+
+
+def spread_evenly(label, phases):
+    count = len(phases)
+    if RAMP_PHASES % count or any(phase % (RAMP_PHASES // count) for phase in phases):
+        raise BadInput(f"the phases of {label} ({sorted(phases)}) are not spread evenly over a clock")
+
+
+def fit_line(xs, ys):
+    """Least-squares intercept and slope."""
+    if len(set(xs)) < 2:
+        raise BadInput("a line needs two distinct points")
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    return mean_y - slope * mean_x, slope
+
+
+def ramp(text):
+    """The reading's offset on the front end's own ramps, and its residual against the constant L + D.
+
+    The charge line t_cross = t0 + Q / I is fitted through the mean crossings against 1/I, in clocks from the
+    releasing edge, so no separately measured C enters. A ramp's offset is the mean deciding edge less half a
+    clock less Q / (I T), which is what COUNT - 0.5 - G / I would need to be; t0 is the ramp delay D and the rest
+    the lag L."""
+    figures = read_figures(text)
+    runs = ramp_runs(figures)
+    result = {}
+    for group, fitted in RAMP_FITS.items():
+        labels = fitted + RAMP_EXTRA[group]
+        present = [label for label in labels if label in runs]
+        if group == "open" and not present:
+            continue
+        for label in labels:
+            if label not in runs:
+                raise BadInput(f"the deck printed no {label} ramp")
+            spread_evenly(label, runs[label])
+        means = {}
+        for label in labels:
+            values = list(runs[label].values())
+            means[label] = [sum(value[index] for value in values) / len(values) for index in range(3)]
+        delay, slope = fit_line([1 / means[label][2] for label in fitted], [means[label][1] for label in fitted])
+        if slope <= 0:
+            raise BadInput(f"the {group} charge line falls with the charge time")
+        suffix = "" if group == "electrode" else "_open"
+        result[f"delay{suffix}_clk"] = delay
+        result[f"charge{suffix}_fc"] = 1e15 * slope * CLOCK_PERIOD_S
+        result[f"line_worst{suffix}_clk"] = max(abs(means[label][1] - delay - slope / means[label][2])
+                                                for label in fitted)
+        for label in labels:
+            edge, cross, current = means[label]
+            offset = edge - 0.5 - slope / current
+            result[f"offset_{label}_clk"] = offset
+            result[f"residual_{label}_clk"] = offset - READING_OFFSET_CLOCKS
+            result[f"lag_{label}_clk"] = edge - 0.5 - cross
+    seconds = [float(match[1]) for match in map(_CPU.match, text.splitlines()) if match]
+    if not seconds:
+        raise BadInput("no analysis time printed")
+    result["cpu_s"] = sum(seconds)
+    return result
+
+
+KINDS = {"convert": convert, "lag": lag, "ramp": ramp, "ripple": ripple, "testmode": testmode, "demo": demo}
 
 
 def main(argv=None):
