@@ -81,18 +81,29 @@ bstop decided 0 v = v(cmp) / {vddd} * u(time - 53n)
 
 .control
 save v(xfe.vint) v(vref) v(vrst) v(clk) v(cmp) v(vddd) v(decided) evrst#branch
-let vset_now = @vset[dc]
 
 * RELEASE PEDESTAL
-* 20 pA, released at a clock edge: VINT's mean over five clocks after the release less that over five clocks
-* before it, with the comparator clocked in both.
+* 20 pA, released at a clock edge. While VINT floats the comparator kicks it by up to several millivolts in every
+* evaluation, so the charge that the release leaves is read in the second half of the precharge phases of
+* clocks 6 to 10, less VRST before the release. The mean over the five clocks after the release less that over
+* the five before, as the model bench takes it, holds the kicks too. A charge tolerance of 0.1 fC is 0.5 mV
+* on VINT, so this run takes the default.
 alterparam ifar = 20p
 reset
-tran 1n 120n
+option chgtol=1e-14
+tran 20p 160n
 meas tran before avg v(xfe.vint) from=2.5n to=52.5n
 meas tran after avg v(xfe.vint) from=62.5n to=112.5n
-let pedestal_mv = (after - before) * 1e3
+meas tran level avg v(vrst) from=2.5n to=52.5n
+meas tran quiet6 avg v(xfe.vint) from=109n to=111.5n
+meas tran quiet7 avg v(xfe.vint) from=119n to=121.5n
+meas tran quiet8 avg v(xfe.vint) from=129n to=131.5n
+meas tran quiet9 avg v(xfe.vint) from=139n to=141.5n
+meas tran quiet10 avg v(xfe.vint) from=149n to=151.5n
+let pedestal_mv = ((quiet6 + quiet7 + quiet8 + quiet9 + quiet10) / 5 - level) * 1e3
+let pedestal_mean_mv = (after - before) * 1e3
 echo "pedestal_mv = $&pedestal_mv"
+echo "pedestal_mean_mv = $&pedestal_mean_mv"
 let v0 = v(vref)[0]
 echo "v0_v = $&v0"
 set v0 = "$&v0"
@@ -100,6 +111,7 @@ let vrst0 = v(vrst)[0]
 echo "vrst_v = $&vrst0"
 rusage time
 delete all
+option chgtol=1e-13
 
 * RAMPS WITH THE ELECTRODE
 * Four phases a quarter of a clock apart at the slopes of the 300 and 600 nA rows, which keeps the bench near

@@ -112,3 +112,80 @@ def test_frame_without_range_flag_fails():
 
 def test_missing_log_fails(tmp_path, capsys):
     assert readout.main(["convert", str(tmp_path / "absent.log")]) == 1
+
+
+# RAMP
+RAMP = (CASES / "ramp_run.log").read_text()
+
+
+def test_ramp_known_offsets():
+    result = readout.ramp(RAMP)
+    assert result["charge_fc"] == pytest.approx(200, abs=1e-6)
+    assert result["delay_clk"] == pytest.approx(1.6, abs=1e-6)
+    assert result["offset_600n_clk"] == pytest.approx(1.6 + 2.3, abs=1e-6)
+    assert result["residual_600n_clk"] == pytest.approx(1.6 + 2.3 - OFFSET, abs=1e-6)
+    assert result["residual_300n_clk"] == pytest.approx(1.6 + 2.2 - OFFSET, abs=1e-6)
+    assert result["residual_30n_clk"] == pytest.approx(1.6 + 2.9 - OFFSET, abs=1e-6)
+    assert result["lag_30n_clk"] == pytest.approx(2.9, abs=1e-6)
+    assert result["charge_open_fc"] == pytest.approx(190, abs=1e-6)
+    assert result["delay_open_clk"] == pytest.approx(0.8, abs=1e-6)
+    assert result["residual_code15_clk"] == pytest.approx(0.8 + 2.4 - OFFSET, abs=1e-6)
+    assert result["line_worst_clk"] < 1e-6
+    assert result["cpu_s"] == pytest.approx(12 * 19)
+
+
+def shifted(text, prefix, clocks):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(prefix):
+            name, value = line.split(" = ")
+            line = f"{name} = {float(value) + clocks}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def test_ramp_later_edges_raise_the_offset():
+    result = readout.ramp(shifted(RAMP, "edge_600n_", 1))
+    assert result["offset_600n_clk"] == pytest.approx(1.6 + 2.3 + 1, abs=1e-6)
+    assert result["offset_300n_clk"] == pytest.approx(1.6 + 2.2, abs=1e-6)
+
+
+def test_ramp_later_crossings_are_delay_not_lag():
+    # every crossing 1 clock later is 1 clock more of D and 1 less of L, with the offsets unchanged
+    result = readout.ramp(shifted(RAMP, "cross_", 1))
+    assert result["delay_clk"] == pytest.approx(2.6, abs=1e-6)
+    assert result["lag_600n_clk"] == pytest.approx(1.3, abs=1e-6)
+    assert result["offset_600n_clk"] == pytest.approx(3.9, abs=1e-6)
+
+
+def test_ramp_half_current_doubles_the_charge_time():
+    # currents printed at half their value double Q, which the offsets follow, and the delay stays
+    halved = RAMP
+    for line in RAMP.splitlines():
+        if line.startswith("current_"):
+            name, value = line.split(" = ")
+            halved = halved.replace(line, f"{name} = {float(value) / 2}")
+    result = readout.ramp(halved)
+    assert result["charge_fc"] == pytest.approx(100, abs=1e-6)
+    assert result["delay_clk"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_ramp_without_open_pin_runs():
+    text = "\n".join(line for line in RAMP.splitlines() if "code" not in line)
+    result = readout.ramp(text)
+    assert "residual_code15_clk" not in result
+    assert result["residual_600n_clk"] == pytest.approx(1.6 + 2.3 - OFFSET, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, why", [
+    (lambda text: text.replace("edge_300n_4_clk", "edge_x"), "a phase without its edge"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "_30n_" not in line), "no 30 nA ramp"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "code8" not in line), "open pin partly run"),
+    (lambda text: text.replace("edge_600n_2_clk = 37.8583333", "edge_600n_2_clk = nan"), "a garbled edge"),
+    (lambda text: text.replace("current_100n_0_na = 100", "current_100n_0_na = -100"), "a negative current"),
+    (lambda text: text.replace("_300n_6_", "_300n_5_"), "phases not spread over a clock"),
+    (lambda text: text.replace("Total analysis time", "Analysis"), "no analysis time"),
+])
+def test_ramp_bad_input_fails(change, why):
+    with pytest.raises(readout.BadInput):
+        readout.ramp(change(RAMP))
