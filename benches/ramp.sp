@@ -17,7 +17,8 @@ rdac_bias vdda ib_dac 1meg
 * REFERENCE LEVELS
 * A quarter of the DAC's offset current into one of its load units gives V0, and into two units VRST = 2 V0, so
 * both follow the corner's rppd as the DAC's levels do. VREF is then held behind the sample-and-hold's
-* impedance and VRST behind the reset buffer's.
+* impedance, and VRST behind the reset buffer's output resistance on its 2 pF decoupling capacitor and wire.
+* Without the decoupling the RSTB edge kicked VRST by 0.23 V through the switch at the slow corner.
 iv0 vdda v0_rep {iunit}
 xrv0a v0_rep nv0 0 rppd w=0.5u l=503.85u
 xrv0b nv0 0 0 rppd w=0.5u l=503.85u
@@ -30,8 +31,8 @@ evref vrefsrc 0 v0_rep 0 1
 rref vrefsrc vref 10k
 cref vref 0 1p
 evrst vrstsrc 0 v2_rep 0 1
-rrst vrstsrc vrst 3k
-crst vrst 0 20f
+rrst vrstsrc vrst 20
+crst vrst 0 2.02p
 
 * CLOCK AND RELEASE
 * The release is the controller's integrate output, a VDDD edge 20 ps after the sixth clock edge, through the

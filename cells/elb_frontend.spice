@@ -9,7 +9,7 @@ xcint vint VSS cap_cmim w=9.745u l=9.745u                     ; 144 fF, the extr
 
 * RESET
 xreset vint RSTB VRST VDDA sg13_hv_pmos w=1u l=0.4u       ; 200 fF back to VRST well within 100 ns
-xdummy vint RST vint VDDA sg13_hv_pmos w=0.55u l=0.4u     ; 10% over half size, release pedestal within 0.2 mV at every corner
+xdummy vint RST vint VDDA sg13_hv_pmos w=0.15u l=0.4u     ; minimum width, the switch alone leaves +0.05 to +1.3 mV
 
 * DAMPING
 xdampr WE damp VSS rppd w=0.5u l=192u                     ; 100 kOhm
