@@ -17,10 +17,12 @@ SYNC_LATENCY = 2
 # means on the extracted front end (300 and 600 nA at tt, slow and fast: 1.91 to 2.66 clocks)
 COMPARATOR_LAG_CLOCKS = 2.29
 
-# Clocks from the releasing edge to the start of the ramp that every current above 6 nA sees: the model bench
-# measures 15.3 to 17.2 ns on the extracted front end at tt, slow and fast, mostly the conveyor's lag behind
-# the first part of the ramp. The reading takes both constants off.
-RAMP_DELAY_CLOCKS = 1.6
+# Clocks from the releasing edge to the start of the ramp that every current above 6 nA sees, mostly the
+# conveyor's lag behind the first part of the ramp. The ramp bench, with VRST on the reset buffer's decoupling,
+# reads the whole offset L + D at 3.81 to 4.21 clocks at 600 nA and 4.25 to 4.55 at 300 nA on the extracted
+# front end (tt, slow and fast, VSET 0.4 and 0.7 V), and D is set so that L + D sits in the middle, 4.19.
+# The reading takes both constants off.
+RAMP_DELAY_CLOCKS = 1.9
 READING_OFFSET_CLOCKS = COMPARATOR_LAG_CLOCKS + RAMP_DELAY_CLOCKS
 
 # DAC levels

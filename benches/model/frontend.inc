@@ -19,8 +19,10 @@ vset vset 0 0.7
 
 * REFERENCES
 vrstsrc vrstsrc 0 {vstart}
+* VRST sits on the reset buffer's 2 pF decoupling and its wire. With 20 fF alone the RSTB edge kicked VRST
+* by 0.23 V through the switch at the slow corner, and the pedestal read that kick.
 rrst vrstsrc vrst 3k
-crst vrst 0 20f
+crst vrst 0 2.02p
 vrefsrc vrefsrc 0 {vlevel}
 rref vrefsrc vref 10k
 cref vref 0 1p
