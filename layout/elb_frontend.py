@@ -951,6 +951,24 @@ def guard_rings(comparator):
     rect("Metal1", x1, b3.y - 1.95, x2, b3.y - 1.6)       # closes the notch against the tap's inset Metal1
 
 
+def tail_capacitor(comparator):
+    """The preamplifier's tail capacitor in the free corner right of the damping capacitors, its top plate
+    rising to the tail track of band 2 and its bottom plate to the VSS track of band 1."""
+    b1, b2 = BANDS[:2]
+    side = size("xdampc1", "w")
+    name = CMP + "xtail_cap"
+    w = size(name, "w")
+    x = 0.6 + 3 * (side + 1.2 + 2.0) + 1.0
+    y = 0.6 + side - w - 4.0
+    plates = mim(name, x, y)
+    plate, _ = plates
+    tab_x, tab_y = top_plate_tab(CMP + "tail", plates, "top", x + w / 2)
+    riser(CMP + "tail", tab_x, (b2,), y_low=tab_y)
+    for vss_x in (plate.left + 1.0, plate.right - 1.0):
+        via(3, "VSS", vss_x, plate.top - 0.3)
+        riser("VSS", vss_x, (b1,), y_low=plate.top - 0.3)
+
+
 def build():
     ota = Ota(51.0)
     FRAME["vdda_x"] = ota.x0 - 0.2
@@ -972,6 +990,7 @@ def build():
     conveyor.wiring()
     comparator.wiring()
     damping(ota)
+    tail_capacitor(comparator)
     power([FRAME["vdda_x"] - 0.8, conveyor.x0 - 1.6, comparator.x0 - 1.6, comparator.x1 + 2.6])
     shields(conveyor.reset_x - 1.0)
     guard_rings(comparator)
