@@ -1,10 +1,10 @@
 .subckt elb_comparator INP INN CLK EN OUT IB VDDA VDDD VSS
 
 * BIAS
-xbias_diode IB IB VDDA VDDA sg13_hv_pmos w=16u l=2u     ; takes the 1 uA that elb_bias sinks, wide for a low saturation voltage in the follower sources
-xfollow_src_p follow_p IB VDDA VDDA sg13_hv_pmos w=25.2u l=4.5u ng=4     ; 0.7 uA, saturated up to 2.89 V at VDDA 3.0 V; 113 um2 for its larger gm
-xfollow_src_n follow_n IB VDDA VDDA sg13_hv_pmos w=25.2u l=4.5u ng=4     ; matches xfollow_src_p
-xtail_ref_src nbias IB VDDA VDDA sg13_hv_pmos w=4u l=2u     ; 0.25 uA to save current
+xbias_diode IB IB VDDA VDDA sg13_hv_pmos w=4u l=2u     ; takes the 1 uA that elb_bias sinks
+xfollow_src_p follow_p IB VDDA VDDA sg13_hv_pmos w=8.4u l=6u ng=2     ; 0.7 uA, 50 um2 so its mismatch stays small
+xfollow_src_n follow_n IB VDDA VDDA sg13_hv_pmos w=8.4u l=6u ng=2     ; matches xfollow_src_p
+xtail_ref_src nbias IB VDDA VDDA sg13_hv_pmos w=1u l=2u     ; 0.25 uA to save current
 xtail_ref nbias nbias VSS VSS sg13_hv_nmos w=1u l=4u     ; long for mirror accuracy
 xtail tail nbias VSS VSS sg13_hv_nmos w=15u l=4u ng=2     ; 3.75 uA preamplifier tail, so that the loads can be 40% lower
 xtail_cap tail VSS cap_cmim w=20u l=20u     ; 600 fF holds the tail against the latch's kick, which the pair's gates pass on to INN
