@@ -728,9 +728,9 @@ class Comparator:
     COLUMNS = [
         ("VDDD", [("xout_n", "xout_p")]),
         ("VDDA", [("xsr_qn1", "xsr_qp1"), ("xsr_qn2", "xsr_qp2"), ("xsr_bn2", "xsr_bp2"), ("xsr_bn1", "xsr_bp1"),
-                  2.0, ("xbuf_pn", "xbuf_pp"), ("xarm_cn_p", "xarm_cp_p"), ("xarm_in_p", "xarm_pre_p"),
+                  1.0, ("xbuf_pn", "xbuf_pp"), ("xarm_cn_p", "xarm_cp_p"), ("xarm_in_p", "xarm_pre_p"),
                   1.0, ("xarm_tail", None), ("xarm_foot", None), 1.0,
-                  ("xarm_in_n", "xarm_pre_n"), ("xarm_cn_n", "xarm_cp_n"), ("xbuf_nn", "xbuf_np"), 2.0,
+                  ("xarm_in_n", "xarm_pre_n"), ("xarm_cn_n", "xarm_cp_n"), ("xbuf_nn", "xbuf_np"), 1.0,
                   ("xdrive_n", "xdrive_p"), ("xshift_na", "xshift_pa"), ("xshift_nb", "xshift_pb")]),
         ("VDDD", [("xgate_in", "xgate_ip"), ("xgate_na", "xgate_pb"), ("xgate_nb", "xgate_pa")]),
     ]
