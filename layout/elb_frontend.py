@@ -254,6 +254,7 @@ class Mos:
         self.upside_down = upside_down      # mirrored top to bottom, gate and drain bars below the channel
         self.bottom, self.top = sorted((self.turn(-0.62), self.turn(self.width + 1.24)))
         self.tap = None                     # the tap strip of its group
+        self.lift = 0.0                     # raised from its band's line, lowered if negative
 
     def mirror(self, value):
         return self.left + self.right - value if self.flip else value
@@ -265,7 +266,7 @@ class Mos:
         """Metal1 from the source bar straight onto the group's tap strip, in place of a stub."""
         strip = self.strips[0]
         edge = self.tap.bottom + 0.08 if self.upside_down else self.tap.top - 0.08
-        rect("Metal1", x + self.mirror(strip.left), y + self.turn(-0.47), x + self.mirror(strip.right), y + edge)
+        rect("Metal1", x + self.mirror(strip.left), y + self.lift + self.turn(-0.47), x + self.mirror(strip.right), y + edge)
 
     def stub_x(self, terminal):
         return self.x + next(x for name, x, _ in self.stubs() if name == terminal)
@@ -273,11 +274,12 @@ class Mos:
     def stubs(self):
         """Local (terminal, x, y) of the three stubs."""
         w = self.width
-        return [("s", self.mirror(self.strips[0].center().x), self.turn(-0.47)),
-                ("d", self.mirror(self.strips[1].center().x), self.turn(w + 0.47)),
-                ("g", self.mirror(self.gate_x), self.turn(w + 1.08))]
+        return [("s", self.mirror(self.strips[0].center().x), self.lift + self.turn(-0.47)),
+                ("d", self.mirror(self.strips[1].center().x), self.lift + self.turn(w + 0.47)),
+                ("g", self.mirror(self.gate_x), self.lift + self.turn(w + 1.08))]
 
     def draw(self, x, y):
+        y += self.lift
         dx = x + self.left + self.right if self.flip else x
         rotation, mirrored = {(False, False): (0, False), (True, False): (2, True),
                               (False, True): (0, True), (True, True): (2, False)}[(self.flip, self.upside_down)]
@@ -450,7 +452,7 @@ class Band:
         rect("ThickGateOx", x1, y + bottom - 0.3, x2, y + max(module.top for module, _ in self.items) + 0.4)
         for net, wx1, wx2 in self.wells:
             inside = [module for module, x in mos if wx1 <= x <= wx2]
-            height = max(module.width for module in inside)
+            height = max(module.width - module.lift for module in inside)
             if self.below:
                 rect("NWell", wx1, y - height - 0.7, wx2, y + max(module.top for module, _ in self.items) + 0.7)
                 rect("pSD", wx1 + 0.3, y - height - 0.4, wx2 - 0.3, y + 0.4)
@@ -776,6 +778,15 @@ class Comparator:
         for name, module in self.devices.items():
             if module.tap is None:
                 module.tap = tap
+
+        # The PMOS stand on the lower edge of the widest one, so that their stubs drop
+        # into the channel from the same height rather than from their own top line.
+        pmos = [module for module, _ in b4.items if isinstance(module, Mos)]
+        height = max(module.width for module in pmos)
+        for module in pmos:
+            module.lift = module.width - height
+            module.bottom += module.lift
+            module.top += module.lift
         return end, well_end
 
     def wiring(self):
@@ -962,6 +973,8 @@ def build():
     FRAME["zero"] = FRAME["damping"] + 2.0
     y = FRAME["zero"] + 4.0
     for band in BANDS:
+        if band.below:
+            y -= 0.9        # the PMOS row only drops stubs into the channel below, so it stands closer
         y = band.place(y) + 1.5
     FRAME["loads"] = y + 2.0
     FRAME["top"] = y + 4.0
