@@ -1,7 +1,7 @@
 * DRAWN COMPARATOR IN ITS FRONT END
 * The comparator is judged where it is drawn, inside the extracted front end, on the integrator it reads.
-* The electrode carries no current, so the OTA parks M1 at its floor and VINT floats on its own 200 fF at the
-* level set by .ic at the operating point. VREF comes from a source behind the sample-and-hold's impedance,
+* The electrode carries no current and sits above VSET, so the OTA parks M1 at its floor and VINT floats on
+* its own 200 fF at the level set by .ic. VREF comes from a source behind the sample-and-hold's impedance,
 * VRST sits at the corner's reset level with the reset switch off. tools/comparator.py writes the VREF and
 * enable sources (vrefsrc, en_src) for each run.
 .param vlevel=1.0 vreset=2.0
@@ -40,4 +40,7 @@ rsol we ele 50k
 cdl ele 0 100p
 
 xfe vset we vrst vref rst rstb clk en cmp ib_ota ib_cmp vdda vddd 0 elb_frontend
-.ic v(xfe.vint)={vlevel} v(we)=0.7 v(ele)=0.7 v(xfe.damp)=0.7 v(xfe.gate)=0.2
+* WE starts 20 mV above VSET, so the OTA holds M1 off at its rail whatever its own offset. At VSET exactly, a
+* mismatch sample whose OTA wanted WE a millivolt higher turned M1 on and emptied VINT into the electrode's
+* 100 pF. M1's gate starts at that rail, because a gate falling from 0.2 V pulled VINT 11 mV down through M1.
+.ic v(xfe.vint)={vlevel} v(we)=0.72 v(ele)=0.72 v(xfe.damp)=0.72 v(xfe.gate)=0

@@ -215,3 +215,42 @@ RSTB to VRST fell from 11.91 to 0.70 fF. VINT's own wiring grew from 37.68 to 40
 - With the shields 0.3 um from the tracks, the follower outputs read 86.7 and 85.8 fF and the preamplifier outputs 19.6 and 20.0 fF. An empty track between each output and its shields brought them to the figures above. Double spacers in band 1 took only 2.3 fF more off the followers and added 0.9 fF to VINT, so they were dropped.
 - After the redraw the lag at slow read +0.553 clock at 300 nA against L (lag 2.843 clocks), over the half clock of comparator_lag_300n. follow_n had gained 17 fF, because its track now runs as long as follow_p's 88 um between the outer wells, and the CMP pin riser ran between the two load risers and put 3.3 and 3.8 fF on the preamplifier outputs. CMP now stands 1.2 um off the loads, and the loads are 230 kOhm (76.5 um) instead of 240 kOhm. The residuals are then +0.174 and -0.151 at tt, +0.353 and +0.147 at slow, +0.140 and -0.244 at fast (300 and 600 nA, lag bench, d630a15).
 - The guard rings' first DRC run failed M2.d on their 0.09 um2 Metal2 via pads, which are now the kit's via stack, and M1.b where the ring left a notch against the latch tap, which a Metal1 strip now closes.
+
+## Kickback on the floating integrator
+On the drawn comparator the kick on VINT, floating on its own 200 fF, was 1.01 and 1.08 mV at tt (V0 and code-255 levels) and 1.26 and 1.35 mV at fast, against 1 mV (comparator bench, extracted front end, 4809170). The old bench had read 0.48 mV on the schematic, driving INN from 100 kOhm. Written out at tt, the latch kicks the preamplifier outputs, the cascodes pass ±6 to 7 mV on to casc_n and casc_p, the preamplifier's tail moves ±3.3 mV, follow_n ±1.7 mV, and VINT about half of that through the follower's gate capacitance. Removing the 12 fF of wiring between VINT and follow_n changed the kick by 2%. A capacitor from the tail to VSS holds the tail instead: 200 fF gave 0.59 mV at tt, 400 fF 0.48 mV and 600 fF 0.40 mV, and 300 fF still gave 0.69 mV at fast (scratch copies of the extracted front end). The tail capacitor is a 20 x 20 um cap_cmim of about 600 fF, drawn in the free corner right of the damping capacitors. On the landed layout the kick is 0.35, 0.28 and 0.46 mV at tt, slow and fast, and the lag residuals stay within ±0.28 clock.
+
+## Comparator at the top of the slow corner
+At the slow corner the code-255 level is 2.146 V on a 3.0 V supply. The follower's source then sits 0.11 V below VDDA, its 0.7 uA source (8.4/6 um, mirrored from a 4/2 um diode) leaves saturation, the follower's gain falls and its gate capacitance is no longer bootstrapped, so the comparator loads VINT with 37.2 fF there against 8.0 to 9.5 fF at every other level and corner (schematic, AC at the level). Six sizings were tried on the schematic. A 16/2 um diode with 25.2/4.5 um sources (same currents) read 17.7 fF. Drawn in band 3, those devices made the band taller and pushed the clocked section to the right, and the switched wiring rose from 119 to 153 fF and the clocked current at tt from 41.5 to 47.9 uA (about 21 uW), so the bias went back to its drawn sizes and comparator_load stays open until the bias is drawn where it does not stretch the clocked section.
+
+The delay at slow is 5.6 to 6.0 ns against 5 ns. Timed stage by stage at slow, the clock gate and level shift take 2.2 ns, the latch 1.3 ns, its buffer 0.9 ns and the output driver 1.2 ns, the last because its PMOS has little overdrive from VDDD at 1.08 V. Three attempts on scratch copies:
+1. One device at a time (latch buffers 0.6 um, reset_gate driver 1 um, SR latch NMOS 1 um, output PMOS 4 um): 5.67 to 5.86 ns.
+2. All of those with the shifter pull-downs at 6 and 4 um and the clock gate's PMOS at 12 um: 4.41 ns at slow, but 2 uA more clocked current and a systematic offset of +0.54 mV at tt and +1.22 mV at fast.
+3. The same without the SR latch changes: the same offsets.
+None was taken, and comparator_delay stays open.
+
+## Switched wiring of the clocked section
+The comparator_wiring bench counts 119.1 fF of wiring on the nodes that swing every cycle. At the symmetric redraw 637 um of it was vertical stubs and 186 um channel track, because every device's stubs started from its own edge rather than the row's. Attempts, each on the comparator_wiring bench at tt:
+1. Gate stubs at 0.5 instead of 1.0 um: 132.9 fF, worse, because the stubs then coupled to each other (shift_a to shift_b from 2.4 to 5.3 fF).
+2. The two spacers beside the StrongARM at 1.0 instead of 2.0 um: 118.9 fF.
+3. set moved off the VSS shield onto clk_d's slot: 119.0 fF (set to VSS fell 2.6 fF, set to clk_d rose 1.8 fF, which counts on both).
+4. Each PMOS on the lower edge of the widest one: 114.0 fF.
+5. That, with the PMOS row 0.9 um closer to the channel: 112.3 fF. This is drawn, with the lag residuals within ±0.28 clock and the comparator at tt clocking 38.8 uA.
+6. Gate gaps of 1.5 um across the section: 108.4 fF, but 9.5 um wider. Not taken.
+7. The NMOS row moved against the channel as well: 95.3 fF, but the systematic offset at tt rose to +0.59 mV. Not taken.
+Reaching 40 fF needs the clocked section drawn with its own short channel between its NMOS and PMOS rows. With 112.3 fF of wiring the power bench reads 259.8 uW at tt, under the specification's 270 uW but over the 243 uW target, so the reset buffer stays at 4.1 uA.
+
+## Offset mismatch samples that emptied the integrator
+The first mismatch run of the offset bench failed every sample. With WE stated at VSET and the electrode at rest, a sample whose OTA wanted WE a millivolt higher raised M1's gate, and M1 moved VINT's charge into the electrode's 100 pF until VINT sat at 0.70 V. WE now starts 20 mV above VSET, so the OTA holds M1 off whatever its offset.
+
+## Reading's offset on the front end's own ramps
+The ramp bench (benches/ramp.sp) releases the front end alone as the channel does, through the level shifter with its kit driver, and fits the charge line t = t0 + Q / I through the crossings at 100, 300 and 600 nA, so that no separately measured C enters. The offset that the reading needs at each current is the mean deciding edge less half a clock less Q / (I T). Over tt, slow and fast and VSET 0.4 and 0.7 V it is 3.81 to 4.21 clocks at 600 nA and 4.25 to 4.55 at 300 nA (4 clock phases each), against the reading's 3.89, so the 300 nA residual read up to +0.66 clock. D came from the model bench's ramps, whose VRST sat behind 3 kOhm and 20 fF, where the RSTB edge kicked VRST by 0.23 V through the switch at slow. The channel holds VRST on the reset buffer's 2 pF decoupling, and so do the ramp bench and now the model's front end. D is now 1.9 clocks, which puts L + D = 4.19 in the middle of the ramp bench's figures.
+
+The 30 nA ramp crosses 2.3 to 5.0 clocks earlier than the line predicts, which reads 30 nA 0.4 to 0.6% high and is a third to a half of the 0.7 to 1.3 points by which the convert bench reads 30 nA above the model. With the double layer at 1 nF instead of 100 pF, the gap at tt fell from 3.88 to 2.13 clocks, so about 45% of it is the electrode recovering through 50 kOhm and 100 pF during the 6.6 us ramp. The rest is not explained, and ramp_offset_30n is open at slow.
+
+With the pin open and the current from the injector, the ramp delay is 1.21 to 1.61 clocks, and the offsets at codes 15 and 8 lie within 0.4 clock of the Randles electrode's.
+
+## Release pedestal with real edges
+With the level shifter's edges and a stiff VRST, the reset switch alone leaves +0.28, +0.05 and +1.29 mV on VINT at tt, slow and fast, and the 0.55 um dummy -3.60, -3.18 and -2.37 mV. The dummy is now at the kit's minimum width of 0.15 um, which gives -1.01, -0.98 and 0.00 mV (ramp bench). No width meets ±0.5 mV at all three corners, because fast sits about 1 mV above tt and slow at any width. The pedestal is read in the precharge half of clocks 6 to 10, because the comparator kicks VINT by about 4 mV peak to peak at tt and 8 mV at slow near VRST in every evaluation, and a five-clock mean there carried +3.3 mV at slow that is not charge.
+
+## Ripple on the other clock phase
+The ripple row applies its 20 mV square in phase with CLK. A scratch copy of the ripple deck with the square delayed by half a clock (tt, 50cf214, the front end as landed before this change) counted 202 at 100 nA against 203 with no ripple and 203 in phase, which is one clock, +0.51% against the row's 2%.
