@@ -167,7 +167,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - The bottom of the range is not resolved in one frame (22 to 28% rms at 20 pA), and the release pedestal with the level shifter's edges is -1.09 to +4.11 mV.
      - major (product)
      - The release pedestal with real edges reported at every corner and the reset dummy balanced against them. The OTA's noise and the low-current loop are later work.
-     - ramp bench figure pedestal_mv at every corner (-1.01, -0.98 and 0.00 mV with the dummy at the kit's minimum width; open in signoff/pending); the resolution at 20 pA stays a model figure
+     - ramp bench figure pedestal_mv at every corner (+0.84 mV at tt and +0.82 mV at fast on the comparator as drawn now; open in signoff/pending); the resolution at 20 pA stays a model figure
    * - 26
      - Smaller points: readout accepted an over-range calibration frame, the ripple bench tests one clock phase, the design notes gave stale front-end dimensions.
      - minor

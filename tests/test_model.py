@@ -8,7 +8,7 @@ from tools.reference_table import LSB, V0, steps
 
 def test_nominal_counts_follow_c_dv_over_i():
     p = model.nominal()
-    # 200 fF x 1 V / 300 nA is 66.67 clocks after a ramp delay of 1.9 clocks, decided 2.29 clocks later
+    # 200 fF x 1 V / 300 nA is 66.67 clocks after a ramp delay of 2.0 clocks, decided 2.29 clocks later
     assert model.frame(p, 300e-9) == (71, False, False)
     doubled = model.nominal(capacitance=400e-15)
     assert model.frame(doubled, 300e-9)[0] == 138

@@ -16,8 +16,9 @@ LEVELS = {"v0": 0, "top": CODES}
 # STIMULI
 # VREF ramps through VINT and back, and the mean of the two decisions holds the offset without the lag. The
 # full bench ramps 8 mV either side at 20 mV/us, 0.2 mV a clock, for the systematic offset. The mismatch
-# samples ramp 6 mV either side, three sigma of the offset's 2 mV, at 60 mV/us for a fifth of the cost; their
-# 0.6 mV a clock adds about 0.17 mV rms to a sample, which the sigma takes in quadrature.
+# samples ramp 10 mV either side at 60 mV/us for a third of the cost; their 0.6 mV a clock adds about 0.17 mV
+# rms to a sample, which the sigma takes in quadrature. With 6 mV either side, two of 30 samples of the drawn
+# cell never decided on one of their ramps.
 # Before its ramps the full bench gates the clock, steps VREF 10 mV either side of VINT and lets one clock
 # edge through for each delay (an enable pulse rising in a low phase), then clocks freely from 418 ns.
 @dataclass
@@ -49,7 +50,7 @@ ENABLE_PULSES = ("pwl(0 0 158n 0 158.1n {vddd} 170n {vddd} 170.1n 0 278n 0 278.1
                  "398n 0 398.1n {vddd} 410n {vddd} 410.1n 0 418n 0 418.1n {vddd})")
 FULL = Stimulus(ramp_start=600e-9, span=8e-3, slope=20e3, enable=ENABLE_PULSES,
                 steps=[(180e-9, -OVERDRIVE_V), (181e-9, OVERDRIVE_V), (300e-9, OVERDRIVE_V), (301e-9, -OVERDRIVE_V)])
-OFFSET_ONLY = Stimulus(ramp_start=50e-9, span=6e-3, slope=60e3, enable="{vddd}", steps=[])
+OFFSET_ONLY = Stimulus(ramp_start=50e-9, span=10e-3, slope=60e3, enable="{vddd}", steps=[])
 
 
 def reference_levels(runner):

@@ -19,10 +19,10 @@ COMPARATOR_LAG_CLOCKS = 2.29
 
 # Clocks from the releasing edge to the start of the ramp that every current above 6 nA sees, mostly the
 # conveyor's lag behind the first part of the ramp. The ramp bench, with VRST on the reset buffer's decoupling,
-# reads the whole offset L + D at 3.81 to 4.21 clocks at 600 nA and 4.25 to 4.55 at 300 nA on the extracted
-# front end (tt, slow and fast, VSET 0.4 and 0.7 V), and D is set so that L + D sits in the middle, 4.19.
+# reads the whole offset L + D at 3.85 to 4.07 clocks at 600 nA and 4.32 to 4.76 at 300 nA on the extracted
+# front end (tt at both VSET, slow and fast at 0.7 V), and D is set so that L + D sits in the middle, 4.29.
 # The reading takes both constants off.
-RAMP_DELAY_CLOCKS = 1.9
+RAMP_DELAY_CLOCKS = 2.0
 READING_OFFSET_CLOCKS = COMPARATOR_LAG_CLOCKS + RAMP_DELAY_CLOCKS
 
 # DAC levels

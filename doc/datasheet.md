@@ -182,7 +182,7 @@ The analog supply draws 268.3 uW at tt, 3.3 V and 27 C while converting 100 nA w
 
 | block | size |
 |---|---|
-| front end, drawn | 268 x 158 um |
+| front end, drawn | 272.3 x 172.5 um |
 | controller, routed by the stock OpenROAD flow | 305 x 305 um die, 2,186 cells, 23,145 um2 of cells |
 
 The other analog blocks are not drawn yet.

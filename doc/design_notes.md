@@ -103,9 +103,9 @@ The held level before each step is 0.06 to 0.32 LSB low, worst at fast. The cont
 The switch's turn-on kick carries VREF past the midpoint of the step within a nanosecond, before it falls back and settles through the DAC load. The bench therefore takes the step time at the last crossing of V0 + (k - 0.5) x LSB, which comes 0.1 to 7.6 clocks after the edge of n_k.
 
 ## Drawn front end
-The front end is drawn by layout/elb_frontend.py, which places the kit's PCells one at a time in KLayout and routes every wire by hand. `make layout` (part of `make build`) writes build/layout/elb_frontend.gds, 268 x 158 um. The script reads w, l and ng of every device from the three schematics when it runs, and it stops if a schematic device is left undrawn or if wires of two nets touch.
+The front end is drawn by layout/elb_frontend.py, which places the kit's PCells one at a time in KLayout and routes every wire by hand. `make layout` (part of `make build`) writes build/layout/elb_frontend.gds, 272.3 x 172.5 um with the comparator's symmetric redraw and its tail capacitor (274.2 x 160.6 um before). The script reads w, l and ng of every device from the three schematics when it runs, and it stops if a schematic device is left undrawn or if wires of two nets touch.
 - The transistors stand in three bands, each with a channel of Metal3 tracks above it, and a fourth row of the comparator's PMOS stands upside down over band 3 and shares its channel. Each transistor has its sources, drains and gates strapped in Metal1 and one stub per terminal to its net's track. A source on the net of its group's tap strip joins the strip in Metal1 instead. Metal4 risers join the tracks of a net across bands.
-- The three damping capacitors and the damping resistor lie along the bottom edge, the OTA's zero resistor above them, the Miller capacitor at the left and the two rhigh loads at the top. Every port is a labelled Metal4 pin on the top edge.
+- The three damping capacitors and the damping resistor lie along the bottom edge with the preamplifier's tail capacitor right of them, the OTA's zero resistor above them, the Miller capacitor at the left and the two rhigh loads at the top. Every port is a labelled Metal4 pin on the top edge.
 - The OTA input pair and the preamplifier pair are each split into two units per device in A B B A order, with a dummy finger at both ends. The followers stand A, B B, A in three n-wells, so the two halves of the VINT follower share the middle well. Each well is tied to its own source and has a dummy at each end.
 - M1, the reset switch and its dummy are in band 1 next to the follower row, with C_int directly above them. VINT is one Metal3 track, 68 um from M1 to the middle follower well, between two VSS tracks 0.9 um away. The clock gate, the level shift and the latch are at the right-hand end of bands 3 and 4, so no clock net comes near VINT.
 
@@ -243,7 +243,7 @@ Reaching 40 fF needs the clocked section drawn with its own short channel betwee
 The first mismatch run of the offset bench failed every sample. With WE stated at VSET and the electrode at rest, a sample whose OTA wanted WE a millivolt higher raised M1's gate, and M1 moved VINT's charge into the electrode's 100 pF until VINT sat at 0.70 V. WE now starts 20 mV above VSET, so the OTA holds M1 off whatever its offset.
 
 ## Reading's offset on the front end's own ramps
-The ramp bench (benches/ramp.sp) releases the front end alone as the channel does, through the level shifter with its kit driver, and fits the charge line t = t0 + Q / I through the crossings at 100, 300 and 600 nA, so that no separately measured C enters. The offset that the reading needs at each current is the mean deciding edge less half a clock less Q / (I T). Over tt, slow and fast and VSET 0.4 and 0.7 V it is 3.81 to 4.21 clocks at 600 nA and 4.25 to 4.55 at 300 nA (4 clock phases each), against the reading's 3.89, so the 300 nA residual read up to +0.66 clock. D came from the model bench's ramps, whose VRST sat behind 3 kOhm and 20 fF, where the RSTB edge kicked VRST by 0.23 V through the switch at slow. The channel holds VRST on the reset buffer's 2 pF decoupling, and so do the ramp bench and now the model's front end. D is now 1.9 clocks, which puts L + D = 4.19 in the middle of the ramp bench's figures.
+The ramp bench (benches/ramp.sp) releases the front end alone as the channel does, through the level shifter with its kit driver, and fits the charge line t = t0 + Q / I through the crossings at 100, 300 and 600 nA, so that no separately measured C enters. The offset that the reading needs at each current is the mean deciding edge less half a clock less Q / (I T). Over tt, slow and fast and VSET 0.4 and 0.7 V it is 3.81 to 4.21 clocks at 600 nA and 4.25 to 4.55 at 300 nA (4 clock phases each), against the reading's 3.89, so the 300 nA residual read up to +0.66 clock. D came from the model bench's ramps, whose VRST sat behind 3 kOhm and 20 fF, where the RSTB edge kicked VRST by 0.23 V through the switch at slow. The channel holds VRST on the reset buffer's 2 pF decoupling, and so do the ramp bench and now the model's front end. D was first set to 1.9 clocks from those figures. On the comparator as finally drawn (tail capacitor, compacted clocked section) the ramp bench reads 3.85 to 4.07 clocks at 600 nA and 4.32 to 4.76 at 300 nA (tt at both VSET, slow and fast at 0.7 V, db9dc08), so the 300 nA residual read +0.57 at fast, and D is now 2.0 clocks, which puts L + D = 4.29 in the middle.
 
 The 30 nA ramp crosses 2.3 to 5.0 clocks earlier than the line predicts, which reads 30 nA 0.4 to 0.6% high and is a third to a half of the 0.7 to 1.3 points by which the convert bench reads 30 nA above the model. With the double layer at 1 nF instead of 100 pF, the gap at tt fell from 3.88 to 2.13 clocks, so about 45% of it is the electrode recovering through 50 kOhm and 100 pF during the 6.6 us ramp. The rest is not explained, and ramp_offset_30n is open at slow.
 
@@ -254,3 +254,14 @@ With the level shifter's edges and a stiff VRST, the reset switch alone leaves +
 
 ## Ripple on the other clock phase
 The ripple row applies its 20 mV square in phase with CLK. A scratch copy of the ripple deck with the square delayed by half a clock (tt, 50cf214, the front end as landed before this change) counted 202 at 100 nA against 203 with no ripple and 203 in phase, which is one clock, +0.51% against the row's 2%.
+
+## Systematic offset of the drawn comparator at fast
+The comparator bench reads the offset with no mismatch from VREF ramping through the floating VINT at 20 mV/us both ways. At fast it misses its half millivolt at every step so far, while tt and slow stay within ±0.3 mV (comparator bench, extracted front end, V0 and code-255 levels, worse given):
+1. The comparator as landed before this change: +0.69 mV at fast (4809170).
+2. The symmetric redraw, with equal wells and matched follower and preamplifier wiring: +0.98 mV (352ebae).
+3. The 600 fF tail capacitor alone, on a scratch copy of the layout of attempt 1: +0.53 and +0.56 mV.
+4. The redraw, the compacted clocked section and the tail capacitor together, as landed: +1.12 mV, with +0.30 mV at tt and -0.18 mV at slow (db9dc08).
+Moving the clocked section's NMOS row against its channel (attempt 7 of the switched wiring) and the faster slow-corner sizings of the delay attempts each pushed the offset further positive at tt as well, so the offset follows the clocked section's coupling rather than the followers. The cause at fast is not found, and comparator_systematic_offset stays open.
+
+## Ramp bench stopped at fast
+On the comparator as finally drawn, the ramp bench at fast with VSET 0.4 V stopped at its first 600 nA ramp with "Timestep too small" at 374.6 ns, the comparator's decision, naming the node between the OTA's bias mirror and its cascode in elb_bias (db9dc08). ngspice then voids the whole run, so the bench's rows are not measured at that corner and VSET. The same deck stops at the same instant when run again, and the same ramp alone after the pedestal run does not. The cause is not found, and the bench's rows are listed as open.
