@@ -1,6 +1,6 @@
 # Elbion
 
-Elbion is a time-based amperometric readout channel for an implantable neurotransmitter sensor, in IHP SG13G2. An NMOS cascode current conveyor holds the working electrode at a set potential and passes the oxidation current onto a 200 fF integrator precharged to 2 V. A clocked comparator stops a 100 MHz count when the falling integrator meets a reference that rises quadratically from 1 V to 1.925 V, so one single-slope crossing spans 600 nA at 333 ns down to 20 pA at 750 us in a frame of 800 us. The reading is I = G / (COUNT - 0.5 - L - D), with G taken from one 300 nA frame, L = 2.29 clocks of comparator lag and D = 1.6 clocks from the release to the ramp.
+Elbion is a time-based amperometric readout channel for an implantable neurotransmitter sensor, in IHP SG13G2. An NMOS cascode current conveyor holds the working electrode at a set potential and passes the oxidation current onto a 200 fF integrator precharged to 2 V. A clocked comparator stops a 100 MHz count when the falling integrator meets a reference that rises quadratically from 1 V to 1.925 V, so one single-slope crossing spans 600 nA at 333 ns down to 20 pA at 750 us in a frame of 800 us. The reading is I = G / (COUNT - 0.5 - L - D), with G taken from one 300 nA frame, L = 2.29 clocks of comparator lag and D = 2.0 clocks from the release to the ramp.
 
 The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is SystemVerilog for sg13g2_stdcell on VDDD (1.08 to 1.32 V). The range is 0 to 70 C.
 
@@ -33,7 +33,7 @@ The figures below come from the clean-clone `.ci/run` of commit 68eb58e (a fresh
 | convert_600n | within 8% | -0.91% to +0.71% | met |
 | overrange, 2 uA flagged | flagged | flagged at every corner | met |
 | ripple, 100 nA under 20 mV of ripple | within 2% | 0% to -0.60% | met |
-| power, at tt | at most 270 uW | 268.3 uW | met, 1.7 uW to spare |
+| power, at tt | at most 270 uW | 268.3 uW; 259.8 uW on the redrawn comparator (signoff sim of db9dc08) | met |
 | electrode_shift | within 1 mV | 0.0002 mV | met |
 | loop_60n, loop_600n | at least 45 deg | 60.3 deg, 76.6 deg (fast) | met |
 | loop_open_120n, loop_open_600n | at least 45 deg | 65.4 deg, 69.8 deg (fast) | met |
@@ -46,10 +46,27 @@ The figures below come from the clean-clone `.ci/run` of commit 68eb58e (a fresh
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | 0.70 ns, 0.083 ns, 0 | met |
 | electrode_offset, loop_2n, loop_20p (reported) | none | 5.2 mV (3 sigma), 17.4 deg, 16.7 deg | reported |
 | late_frame_early, late_frame_late (the project's rows) | 0 to 15 clocks | 3 to 9 clocks after the step | met |
-| comparator_lag_300n, comparator_lag_600n (the project's rows) | within 0.5 clock of L | -0.38 to +0.37 clock | met |
+| comparator_lag_300n, comparator_lag_600n (the project's rows) | within 0.5 clock of L | -0.38 to +0.37 clock; -0.21 to +0.28 clock on the redrawn comparator (signoff sim of db9dc08) | met |
 | range_20p, lowest current converted (the project's row, model) | at most 20 pA | 8.8 to 13.2 pA | met |
 
-The reading is I = G / (COUNT - 0.5 - L - D). L = 2.29 clocks is the comparator's lag, the middle of what the lag bench measures at every corner (1.91 to 2.66 clocks). D = 1.6 clocks is the delay from the releasing edge to the conveyor's ramp that the model bench found (15.3 to 17.2 ns): as VINT falls, M1's gate-drain capacitance pulls the OTA's output, WE sags by a fraction of a millivolt and less current reaches VINT for the first part of the ramp. Taking D off moved 100 nA from +1.85..+2.64% to +0.51..+0.74% and 600 nA from -1.47..-3.14% to -0.91..+0.71% (the CI runs of 638b697 and 68eb58e).
+The comparator has since been redrawn symmetric (four equal follower wells, matched and shielded outputs, guard rings, a tail capacitor against its kick), the reading's D moved from 1.6 to 2.0 clocks, and new benches judge the drawn comparator, the reading's offset and the test-mode entry. Their rows, from `signoff sim` of commit db9dc08 at tt, slow and fast on the extracted front end (the offset sigma from 30 mismatch samples at tt), are below; every open one is listed in signoff/pending with its reason and attempts.
+
+| project row | limit | result | status |
+|---|---|---|---|
+| comparator_delay, 10 mV overdrive at the corner's V0 and code-255 levels | at most 5 ns | 3.54 (tt), 5.57 (slow), 2.97 ns (fast) | open at slow |
+| comparator_kickback, on the floating integrator | at most 1 mV | 0.35, 0.28, 0.46 mV | met |
+| comparator_load | at most 25 fF | 8.3 to 9.2 fF; 37.2 fF at the slow code-255 level | open at slow |
+| comparator_systematic_offset | within 0.5 mV | +0.30, -0.18, +1.12 mV | open at fast |
+| comparator_offset, comparator_offset_top, sigma of 30 samples | at most 2 mV | 2.46 and 2.38 mV over 28 samples (two beyond the ramp of that run) | open |
+| comparator_pair_mismatch, extracted wiring of matched nodes | at most 5% | 2.98% | met |
+| comparator_switched, comparator_switched_wiring | at most 90 fF, 40 fF | 117.6 fF (tt), 112.3 fF of wiring | open |
+| power_target | at most 243 uW | 259.8 uW | open |
+| ramp_offset_600n, ramp_offset_300n, L + D on the front end's ramps | within 0.5 clock | -0.57 to +0.47 clock; the fast run at VSET 0.4 V stops | open |
+| ramp_offset_open_600n, ramp_offset_open_320n, pin open | within 0.5 clock | -0.61 to -0.03 clock; the fast run stops | open |
+| ramp_offset_30n | within 3 clocks | -2.9 to -5.3 clocks | open |
+| test_entry_settle, test_code_up_settle, test_code_down_settle | 800 us, 10 us, 10 us | 22.3 to 28.8 us, at most 6.1 us, at most 6.9 us (9288905) | met |
+
+The reading is I = G / (COUNT - 0.5 - L - D). L = 2.29 clocks is the comparator's lag, the middle of what the lag bench measures at every corner (1.91 to 2.66 clocks). D is the delay from the releasing edge to the conveyor's ramp. The model bench first found 15.3 to 17.2 ns and D was 1.6 clocks; the ramp bench, which fits the charge line through the front end's own crossings and holds VRST on the reset buffer's decoupling as the channel does, puts L + D at 3.72 to 4.76 clocks over 300 and 600 nA, corners and VSET, and D is now 2.0 clocks, so that L + D = 4.29 sits in the middle. The cause of the delay: as VINT falls, M1's gate-drain capacitance pulls the OTA's output, WE sags by a fraction of a millivolt and less current reaches VINT for the first part of the ramp. Taking D off moved 100 nA from +1.85..+2.64% to +0.51..+0.74% and 600 nA from -1.47..-3.14% to -0.91..+0.71% (the CI runs of 638b697 and 68eb58e).
 
 The model bench predicts the error within 2% from 100 pA to 600 nA at tt, slow and fast, and 5.4% at 20 pA at tt. Its noise estimate from .noise gives one 20 pA frame 22 to 28% rms, because the conveyor loop keeps only 17 to 20 degrees of margin at 20 pA and its noise peaks near 1 kHz (doc/design_notes.md).
 

@@ -62,7 +62,7 @@ Every current above about 6 nA crosses at V0, and the reading there is
 
     I = G / (COUNT - 0.5 - L - D)
 
-where G comes from one frame at a known 300 nA at the same supply and temperature, L = 2.29 clocks is the comparator's lag behind a ramp (the lag bench), and D = 1.6 clocks is the delay between the releasing edge and the conveyor's ramp (the model bench). Below 6 nA the crossing falls on the staircase, and the reading is scaled by the window between VRST and the table's level at COUNT:
+where G comes from one frame at a known 300 nA at the same supply and temperature, L = 2.29 clocks is the comparator's lag behind a ramp (the lag bench), and D = 2.0 clocks is the delay between the releasing edge and the conveyor's ramp (the ramp bench, which holds L + D at 3.72 to 4.76 clocks over 300 and 600 nA, the corners and both VSET). Below 6 nA the crossing falls on the staircase, and the reading is scaled by the window between VRST and the table's level at COUNT:
 
     I = G (VRST - VREF(COUNT)) / (VRST - V0) / (COUNT - 0.5 - L - D)
 
@@ -99,11 +99,13 @@ The project holds its blocks to their own rows in the same run:
 | reset buffer | output resistance, settling, offset sigma (10 samples), supply | 21 Ohm, 3.3 us, 0.43 mV, 4.1 uA |
 | reference path | level against the corner's DAC, step time against the table | 0.11 LSB, 7.5 clocks |
 | injector | error over codes 3 to 15, leakage when off | within 0.14%, 2.8 fA |
-| comparator | delay at 10 mV, offset sigma (6 samples), kickback, input load | 2.3 ns, 1.66 mV, 0.48 mV, 9.3 fF |
-| comparator | lag on the 300 and 600 nA ramps less L | -0.38 to +0.37 clock |
+| comparator, drawn, in the extracted front end at the corner's V0 and code-255 levels (signoff sim of db9dc08) | delay at 10 mV, offset sigma (28 of 30 samples, tt), systematic offset, kick on the floating integrator, input load | 3.54, 5.57, 2.97 ns; 2.46 mV; +0.30, -0.18, +1.12 mV; 0.35, 0.28, 0.46 mV; 8.3 to 9.2 fF, 37.2 fF at the slow top level |
+| comparator | lag on the 300 and 600 nA ramps less L (signoff sim of db9dc08) | -0.21 to +0.28 clock |
+| comparator | switched capacitance from its clocked current, extracted wiring of the nodes that swing (signoff sim of db9dc08) | 117.6 fF at tt, 112.3 fF |
+| front end | reading's offset L + D on its own ramps less 4.29, 300 and 600 nA (signoff sim of db9dc08; the fast run at VSET 0.4 V stops) | -0.57 to +0.47 clock |
 | level shifter | delay into 50 fF | 1.09 ns |
 | late frame | COUNT less the step's n for a crossing held at a step | 3 to 9 clocks |
-| test-mode entry | WE back within 0.1 mV after TEST rises, after a code step | 135 us, 6.8 us |
+| test-mode entry | WE back within 0.1 mV of its DC level after TEST rises, after a code step (signoff sim of 9288905) | 22.3 to 28.8 us, at most 6.9 us |
 | model | lowest current converted before UNDER | 8.8 to 13.2 pA |
 | controller | testbench failures, unknown outputs after reset | 0, 0 |
 | controller | setup and hold slack (slow and fast Liberty, 5% derate), routing violations | 0.70 ns, 0.083 ns, 0 |
@@ -178,7 +180,7 @@ The noise is an estimate from .noise (see the model above). It sets the resoluti
 
 ## Power and area
 
-The analog supply draws 268.3 uW at tt, 3.3 V and 27 C while converting 100 nA with the comparator clocked and the injector off (CI run of 68eb58e), against the specification's 270 uW. The drawn comparator switches about 80 fF more than its schematic, which leaves 1.7 uW of margin.
+The analog supply draws 268.3 uW at tt, 3.3 V and 27 C while converting 100 nA with the comparator clocked and the injector off (CI run of 68eb58e), against the specification's 270 uW. With the comparator's clocked section compacted it draws 259.8 uW (signoff sim of db9dc08). The comparator still switches 117.6 fF a cycle against its 90 fF budget, so the design target of 243 uW is not met.
 
 | block | size |
 |---|---|
@@ -189,11 +191,12 @@ The other analog blocks are not drawn yet.
 
 ## Unmet figures
 
-Every row of the specification is met in the CI run of 68eb58e. These figures of the project are open (signoff/pending):
+Every row of the specification is met in the CI run of 68eb58e, and on the redrawn comparator the power reads 259.8 uW at tt (signoff sim of db9dc08). These figures of the project are open (signoff/pending):
 
-- The convert bench costs 132 s of CPU for each microsecond of whole-channel transient at tt in that run, against the target of 80 s.
-- The drawn comparator switches about 44 uA at the clock against the plan's 20 uA, so the power is 1.7 uW under its limit.
-- The test-entry bench's operating point converges only by ngspice's transient fallback at one corner.
-- At the fast-hot-low crossing (ff, 3.0 V, 70 C) the comparator's offset sigma was 2.44 mV against its 2 mV, and at ff with slow passives one mismatch sample kicked back 1.17 mV against 1 mV (doc/crossings.md, outside CI).
+- The drawn comparator switches 117.6 fF a cycle against its 90 fF budget, so the power is over its design target of 243 uW and the reset buffer stays at 4.1 uA.
+- The drawn comparator's delay is 5.57 ns at slow against 5 ns, its load on VINT 37.2 fF at the slow corner's code-255 level against 25 fF, its systematic offset +1.12 mV at fast against 0.5 mV, and its offset sigma 2.46 mV against 2 mV.
+- The reading's offset L + D on the front end's own ramps spans more than one constant can hold within half a clock, 30 nA crosses 3 to 5 clocks earlier than the charge line, and the ramp bench's run at fast with VSET 0.4 V stops.
+- The release pedestal with the level shifter's edges is +0.84 mV at tt against the 0.5 mV budget.
+- The whole-channel decks cost 132 s of CPU for each microsecond at tt (CI run of 68eb58e), against the target of 60 s.
 
 The plots are generated by tools/plots.py (`make plots RUNS=...`) from the outputs of the CI run of 68eb58e: its model bench, its convert rows and its loop bench. The layout picture is generated by `make layout-png`.

@@ -200,6 +200,8 @@ The comparator's rows had judged its schematic at fixed 1.0 and 1.9 V, with INN 
 
 Its first run at slow stopped with failed measurements. With the electrode at rest and the reset off, WE, the electrode side and M1's gate have no DC path, so the operating point had no unique answer and VINT sat near 10 mV. The `.ic` line now states WE, the electrode side and the damping node at VSET and M1's gate at the OTA's floor as well.
 
+On the comparator as finally drawn (db9dc08, extracted front end, `signoff sim`), the bench reads a delay of 3.54, 5.57 and 2.97 ns at tt, slow and fast, a systematic offset of +0.30, -0.18 and +1.12 mV, a kick of 0.35, 0.28 and 0.46 mV and a clocked current of 38.8, 35.0 and 45.2 uA (117.6, 117.6 and 125.7 fF). Over 28 of 30 mismatch samples at tt the offset sigma is 2.46 mV at V0 and 2.38 mV at the code-255 level, where the schematic had read 1.66 mV from 6 samples; the other two samples lay beyond the 6 mV ramp of that run, which is now 10 mV. The misses are listed in signoff/pending.
+
 
 ## Symmetric redraw of the comparator
 The drawn comparator was not symmetric. The follower outputs carried 61.65 fF (VREF side) against 43.67 fF (VINT side) of wiring, 14.50 against 0.82 fF of it to VDDA because follow_p's track lay 0.3 um from the rail, and the VINT follower's two halves shared one well of 328 um2 against 465 um2 for the VREF follower. The RSTB riser ran 0.3 um from the VRST riser for 68 um (11.9 fF). The followers now stand in four equal wells, the follower and preamplifier outputs run the same lengths between VSS shields with an empty track on each side, and a VSS lane separates the VRST and RSTB risers. The comparator_wiring bench (tools/wiring.py) reads the extracted netlist and holds the worst mismatch of the matched pairs.
