@@ -57,7 +57,7 @@ The comparator has since been redrawn symmetric (four equal follower wells, matc
 | comparator_kickback, on the floating integrator | at most 1 mV | 0.35, 0.28, 0.46 mV | met |
 | comparator_load | at most 25 fF | 8.3 to 9.2 fF; 37.2 fF at the slow code-255 level | open at slow |
 | comparator_systematic_offset | within 0.5 mV | +0.30, -0.18, +1.12 mV | open at fast |
-| comparator_offset, comparator_offset_top, sigma of 30 samples | at most 2 mV | 2.46 and 2.38 mV over 28 samples (two beyond the ramp of that run) | open |
+| comparator_offset, comparator_offset_top, sigma of 30 samples | at most 2 mV | 2.12 and 2.08 mV (the in-session CI run of 9d8492d) | open |
 | comparator_pair_mismatch, extracted wiring of matched nodes | at most 5% | 2.98% | met |
 | comparator_switched, comparator_switched_wiring | at most 90 fF, 40 fF | 117.6 fF (tt), 112.3 fF of wiring | open |
 | power_target | at most 243 uW | 259.8 uW | open |

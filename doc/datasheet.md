@@ -99,7 +99,7 @@ The project holds its blocks to their own rows in the same run:
 | reset buffer | output resistance, settling, offset sigma (10 samples), supply | 21 Ohm, 3.3 us, 0.43 mV, 4.1 uA |
 | reference path | level against the corner's DAC, step time against the table | 0.11 LSB, 7.5 clocks |
 | injector | error over codes 3 to 15, leakage when off | within 0.14%, 2.8 fA |
-| comparator, drawn, in the extracted front end at the corner's V0 and code-255 levels (signoff sim of db9dc08) | delay at 10 mV, offset sigma (28 of 30 samples, tt), systematic offset, kick on the floating integrator, input load | 3.54, 5.57, 2.97 ns; 2.46 mV; +0.30, -0.18, +1.12 mV; 0.35, 0.28, 0.46 mV; 8.3 to 9.2 fF, 37.2 fF at the slow top level |
+| comparator, drawn, in the extracted front end at the corner's V0 and code-255 levels (signoff sim of db9dc08) | delay at 10 mV, offset sigma (30 samples, tt, in-session CI run of 9d8492d), systematic offset, kick on the floating integrator, input load | 3.54, 5.57, 2.97 ns; 2.12 mV; +0.30, -0.18, +1.12 mV; 0.35, 0.28, 0.46 mV; 8.3 to 9.2 fF, 37.2 fF at the slow top level |
 | comparator | lag on the 300 and 600 nA ramps less L (signoff sim of db9dc08) | -0.21 to +0.28 clock |
 | comparator | switched capacitance from its clocked current, extracted wiring of the nodes that swing (signoff sim of db9dc08) | 117.6 fF at tt, 112.3 fF |
 | front end | reading's offset L + D on its own ramps less 4.29, 300 and 600 nA (signoff sim of db9dc08; the fast run at VSET 0.4 V stops) | -0.57 to +0.47 clock |
@@ -194,7 +194,7 @@ The other analog blocks are not drawn yet.
 Every row of the specification is met in the CI run of 68eb58e, and on the redrawn comparator the power reads 259.8 uW at tt (signoff sim of db9dc08). These figures of the project are open (signoff/pending):
 
 - The drawn comparator switches 117.6 fF a cycle against its 90 fF budget, so the power is over its design target of 243 uW and the reset buffer stays at 4.1 uA.
-- The drawn comparator's delay is 5.57 ns at slow against 5 ns, its load on VINT 37.2 fF at the slow corner's code-255 level against 25 fF, its systematic offset +1.12 mV at fast against 0.5 mV, and its offset sigma 2.46 mV against 2 mV.
+- The drawn comparator's delay is 5.57 ns at slow against 5 ns, its load on VINT 37.2 fF at the slow corner's code-255 level against 25 fF, its systematic offset +1.12 mV at fast against 0.5 mV, and its offset sigma 2.12 mV against 2 mV.
 - The reading's offset L + D on the front end's own ramps spans more than one constant can hold within half a clock, 30 nA crosses 3 to 5 clocks earlier than the charge line, and the ramp bench's run at fast with VSET 0.4 V stops.
 - The release pedestal with the level shifter's edges is +0.84 mV at tt against the 0.5 mV budget.
 - The whole-channel decks cost 132 s of CPU for each microsecond at tt (CI run of 68eb58e), against the target of 60 s.

@@ -200,7 +200,7 @@ The comparator's rows had judged its schematic at fixed 1.0 and 1.9 V, with INN 
 
 Its first run at slow stopped with failed measurements. With the electrode at rest and the reset off, WE, the electrode side and M1's gate have no DC path, so the operating point had no unique answer and VINT sat near 10 mV. The `.ic` line now states WE, the electrode side and the damping node at VSET and M1's gate at the OTA's floor as well.
 
-On the comparator as finally drawn (db9dc08, extracted front end, `signoff sim`), the bench reads a delay of 3.54, 5.57 and 2.97 ns at tt, slow and fast, a systematic offset of +0.30, -0.18 and +1.12 mV, a kick of 0.35, 0.28 and 0.46 mV and a clocked current of 38.8, 35.0 and 45.2 uA (117.6, 117.6 and 125.7 fF). Over 28 of 30 mismatch samples at tt the offset sigma is 2.46 mV at V0 and 2.38 mV at the code-255 level, where the schematic had read 1.66 mV from 6 samples; the other two samples lay beyond the 6 mV ramp of that run, which is now 10 mV. The misses are listed in signoff/pending.
+On the comparator as finally drawn (db9dc08, extracted front end, `signoff sim`), the bench reads a delay of 3.54, 5.57 and 2.97 ns at tt, slow and fast, a systematic offset of +0.30, -0.18 and +1.12 mV, a kick of 0.35, 0.28 and 0.46 mV and a clocked current of 38.8, 35.0 and 45.2 uA (117.6, 117.6 and 125.7 fF). Over 28 of 30 mismatch samples at tt the offset sigma is 2.46 mV at V0 and 2.38 mV at the code-255 level, where the schematic had read 1.66 mV from 6 samples; the other two samples lay beyond the 6 mV ramp of that run, which is now 10 mV. With the 10 mV ramp all 30 samples decided, and the sigma is 2.12 and 2.08 mV (the in-session CI run of 9d8492d). The misses are listed in signoff/pending.
 
 
 ## Symmetric redraw of the comparator
@@ -267,3 +267,6 @@ Moving the clocked section's NMOS row against its channel (attempt 7 of the swit
 
 ## Ramp bench stopped at fast
 On the comparator as finally drawn, the ramp bench at fast with VSET 0.4 V stopped at its first 600 nA ramp with "Timestep too small" at 374.6 ns, the comparator's decision, naming the node between the OTA's bias mirror and its cascode in elb_bias (db9dc08). ngspice then voids the whole run, so the bench's rows are not measured at that corner and VSET. The same deck stops at the same instant when run again, and the same ramp alone after the pedestal run does not. The cause is not found, and the bench's rows are listed as open.
+
+## Test-mode mismatch sample stopped
+In the in-session CI run of 9d8492d, mismatch sample 5 of the test-mode deck at tt printed a count of 0 for code 3: its frame stopped with "Timestep too small; initial timepoint: cause unrecorded", three times in that deck. The other four samples read -0.54% to +5.25%, and the corner runs +0.68% to +4.33%. The cause is not found yet; the comparator's redraw and tail capacitor are the changes to the whole channel since the CI run of 68eb58e, in which the same sample ran through. The row test_mode_mismatch is therefore not measured in that run, and the run fails.
