@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tools import model
+from tools import model, readout
 from tools.reference_table import LSB, V0, steps
 
 
@@ -55,7 +55,7 @@ def test_table_level():
 def test_fit_line_and_ramp_parameters():
     intercept, slope = model.fit_line([1, 2, 3], [5, 7, 9])
     assert (intercept, slope) == pytest.approx((3, 2))
-    with pytest.raises(model.BadInput):
+    with pytest.raises(readout.BadInput):
         model.fit_line([1, 1], [2, 3])
 
     capacitance, delay, pedestal, vrst, v0 = 210e-15, 7e-9, 4e-3, 2.0, 1.0

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tools import readout
+from tools.readout import fit_line
 from tools.reference_table import (CLOCK_PERIOD_S, CODES, COMPARATOR_LAG_CLOCKS, FIRST_SAMPLE, HOLD_LEAD,
                                    LAST_SAMPLE, LSB, RAMP_DELAY_CLOCKS, READING_OFFSET_CLOCKS, V0, steps)
 
@@ -248,15 +249,6 @@ def predictions(p):
 
 
 # BLOCK MEASUREMENTS
-def fit_line(xs, ys):
-    """Least-squares intercept and slope."""
-    if len(xs) < 2 or len(set(xs)) < 2:
-        raise BadInput("a line needs two distinct points")
-    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
-    return mean_y - slope * mean_x, slope
-
-
 def ramp_parameters(runs, vrst, v0, pedestal):
     """Capacitance and release delay from full-swing runs, and the pedestal measured apart.
 
