@@ -964,13 +964,16 @@ def guard_rings(comparator):
 
 def tail_capacitor(comparator):
     """The preamplifier's tail capacitor in the free corner right of the damping capacitors, its top plate
-    rising to the tail track of band 2 and its bottom plate to the VSS track of band 1."""
+    rising to the tail track of band 2 and its bottom plate to the VSS track of band 1. It is placed from the
+    comparator, not from the damping capacitors, so that its riser stays inside the comparator's columns
+    whatever their size (with smaller damping capacitors it had risen through the OTA's wiring)."""
     b1, b2 = BANDS[:2]
     side = size("xdampc1", "w")
     name = CMP + "xtail_cap"
     w = size(name, "w")
-    x = 0.6 + 3 * (side + 1.2 + 2.0) + 1.0
-    y = 0.6 + side - w - 4.0
+    x = round(comparator.x0 + 63.65, 3)          # 1 um right of the 20 pF damping capacitors as drawn
+    y = max(0.6, 0.6 + side - w - 4.0)            # 4 um under the damping capacitors' top, or on the frame's floor
+    assert x >= 0.6 + 3 * (side + 1.2 + 2.0) + 1.0, "tail capacitor overlaps the damping capacitors"
     plates = mim(name, x, y)
     plate, _ = plates
     tab_x, tab_y = top_plate_tab(CMP + "tail", plates, "top", x + w / 2)
