@@ -3,6 +3,14 @@
 * halve the time points. Benches of pA figures never include this file and keep the tight defaults.
 .option abstol=1e-10 chgtol=1e-13
 
+* COMPARATOR SR LATCH
+* With the StrongARM precharged both inputs of the comparator's SR latch are low, so the operating point has three
+* solutions. In one mismatch sample the solver sat between them and no operating point converged, so the latch
+* starts from the state of the nominal operating point (hold high). 3 V lies under VDDA at every corner. The drawn
+* front end's net names come first, then the schematic's; ngspice passes over the pair that the netlist lacks.
+.nodeset v(xtop.xfe.xcmp_hold)=3 v(xtop.xfe.xcmp_hold_b)=0
+.nodeset v(xtop.xfe.xcmp.hold)=3 v(xtop.xfe.xcmp.hold_b)=0
+
 * TEST CODE BITS
 .param tc0={tcode-2*floor(tcode/2)} tc1={floor(tcode/2)-2*floor(tcode/4)}
 .param tc2={floor(tcode/4)-2*floor(tcode/8)} tc3={floor(tcode/8)}

@@ -24,3 +24,4 @@ echo "over_$label = $&over"
 echo "under_$label = $&under"
 echo "vint_start_$label = $&vint_start"
 echo "stop_us_$label = $&stop_us"
+echo "points_$label = $&last"

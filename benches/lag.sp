@@ -56,7 +56,7 @@ foreach current 300n 600n
     alterparam ifar = $current
     alterparam phase = $&fraction
     reset
-    tran 20p 300n
+    tran 1n 300n
     let half = 0.5 * v(vddd)[0]
     meas tran t_cross when v(xfe.vint)=v(vref) fall=1 td=51n
     meas tran t_decided when v(cmp)=$&half rise=1 td=51n

@@ -45,6 +45,9 @@ foreach run 1 2
   rusage time
   let last = length(time) - 1
   let half = v(vddd)[0] / 2
+  let stop_us = time[last] * 1e6
+  echo "stop_us_$label = $&stop_us"
+  echo "points_$label = $&last"
   let late = 200
   if v(valid)[last] gt half
     .include count_read.inc

@@ -9,6 +9,9 @@ Elbion analog supply power while converting 100 nA with the comparator clocked
 * The window starts after the release and ends before the 100 nA crossing, so no frame needs to finish.
 tran 1n 1.9u
 rusage time
+let points = length(time) - 1
+echo "stop_us_window = 1.9"
+echo "points_window = $&points"
 let pw = -v(vdda) * i(vsupply)
 meas tran analog_w avg pw from=0.3u to=1.9u
 let analog_uw = analog_w * 1e6

@@ -1,4 +1,5 @@
 import math
+import os
 
 import pytest
 
@@ -99,3 +100,30 @@ def test_noise_lines():
 def test_levels_need_both_ends():
     with pytest.raises(model.BadInput):
         model.nominal(levels={0: 1.0, 128: 1.5})
+
+
+def fake_bench(tmp_path, monkeypatch, script):
+    tools_dir = tmp_path / "bin"
+    tools_dir.mkdir(parents=True)
+    (tools_dir / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tools_dir / "ngspice").chmod(0o755)
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("PATH", f"{tools_dir}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return model.Bench(tmp_path)
+
+
+def test_run_keeps_each_decks_cpu(tmp_path, monkeypatch):
+    runner = fake_bench(tmp_path, monkeypatch, 'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; echo "x = 1"\n')
+    assert "x = 1" in runner.run("busy", "", "")
+    assert runner.cpu["busy"] > 0.05
+
+
+def test_run_fails_on_error_and_time_out(tmp_path, monkeypatch):
+    runner = fake_bench(tmp_path / "broken", monkeypatch, 'echo "Error: no such vector" >&2\n')
+    with pytest.raises(model.BadInput):
+        runner.run("broken", "", "")
+    runner = fake_bench(tmp_path / "stuck", monkeypatch, "sleep 30\n")
+    with pytest.raises(model.BadInput, match="ran past"):
+        runner.run("stuck", "", "", minutes=0.01)

@@ -50,6 +50,18 @@ def test_convert_log():
     assert result["err_30n_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (6999.5 - OFFSET) / 30 - 1))
     assert result["overrange_2u"] == 1
     assert result["cpu_s_per_us"] == pytest.approx(200 / 11.0)
+    assert result["cpu_s"] == pytest.approx(200) and result["sim_us"] == pytest.approx(11.0)
+
+
+def test_cost_points_per_cycle():
+    # 2 us of frames are 200 clocks, so 13,000 accepted points are 65 a cycle
+    text = "Total analysis time (seconds) = 30\nTotal analysis time (seconds) = 70\n"
+    figures = {"stop_us_a": 0.5, "stop_us_b": 1.5, "points_a": 3000, "points_b": 10000}
+    result = readout.cost(text, figures)
+    assert result["points_per_cycle"] == pytest.approx(65)
+    assert result["cpu_s_per_us"] == pytest.approx(50)
+    with pytest.raises(readout.BadInput):
+        readout.cost("no timing here\n", figures)
 
 
 def test_ripple_sign():

@@ -5,9 +5,10 @@ import bisect
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -346,12 +347,17 @@ class Bench:
         in the middle of a printed line when both streams share a file, go to a file of their own."""
         path = self.deck(name, body, control, standard_cells)
         log, notes = path.with_suffix(".log"), path.with_suffix(".err")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with log.open("w") as output, notes.open("w") as errors:
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=errors,
-                                    timeout=60 * minutes).returncode
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output, stderr=errors)
+            expired = threading.Event()
+            timer = threading.Timer(60 * minutes, lambda: (expired.set(), process.kill()))
+            timer.start()
+            _, wait_status, usage = os.wait4(process.pid, 0)
+            timer.cancel()
+        process.returncode = status = os.waitstatus_to_exitcode(wait_status)
+        if expired.is_set():
+            raise BadInput(f"the {name} deck ran past {minutes} minutes, see {log}")
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         print(f"{name}: {self.cpu[name]:.1f} s of CPU", file=sys.stderr)
         text = log.read_text(errors="replace")
         both = text + notes.read_text(errors="replace")
@@ -465,11 +471,16 @@ class Bench:
 
 def bench(folder):
     runner = Bench(folder)
-    levels, vrst, hold = runner.reference()
-    ramp, runs, lags = runner.ramps(levels, vrst)
-    leak, noise = runner.rest(levels, vrst)
+
+    # The whole-channel run needs nothing from the block runs, so it runs beside them and the bench takes about
+    # half the time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        channel = pool.submit(runner.channel)
+        levels, vrst, hold = runner.reference()
+        ramp, runs, lags = runner.ramps(levels, vrst)
+        leak, noise = runner.rest(levels, vrst)
+        counts, simulated = channel.result()
     p = Parameters(vrst=vrst, levels=levels, hold_pedestal=hold, leakage=leak, noise=noise, **ramp)
-    counts, simulated = runner.channel()
 
     result = {}
     measured_gain = readout.gain(counts["300n"])
@@ -506,7 +517,7 @@ def main(argv=None):
             return 1
     try:
         result = bench(Path(os.environ["SIGNOFF_DIR"]))
-    except (BadInput, readout.BadInput, subprocess.TimeoutExpired) as problem:
+    except (BadInput, readout.BadInput) as problem:
         print(f"error: model: {problem}", file=sys.stderr)
         return 1
     print("# every figure below but transistor_* comes from the model; noise is an estimate from .noise")

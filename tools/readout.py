@@ -78,12 +78,17 @@ def worst(errors):
     return min(values), max(values)
 
 
-def cpu_per_us(text, figures):
+def cost(text, figures):
+    """CPU seconds, simulated microseconds and accepted time points per clock cycle of a deck's frames."""
     seconds = [float(match[1]) for match in map(_CPU.match, text.splitlines()) if match]
     simulated = sum(value for name, value in figures.items() if name.startswith("stop_us_"))
+    points = sum(value for name, value in figures.items() if name.startswith("points_"))
     if not seconds or simulated <= 0:
         raise BadInput("no analysis time or simulated span printed")
-    return sum(seconds) / simulated
+    result = {"cpu_s": sum(seconds), "sim_us": simulated, "cpu_s_per_us": sum(seconds) / simulated}
+    if points:
+        result["points_per_cycle"] = points / (simulated * 1e-6 / CLOCK_PERIOD_S)
+    return result
 
 
 def convert(text):
@@ -92,7 +97,7 @@ def convert(text):
     result = {f"err_{label}_pct": error_pct(count_of(figures, label), calibration, current)
               for label, current in CONVERT_CURRENTS.items()}
     result["overrange_2u"] = need(figures, "over_2u")
-    result["cpu_s_per_us"] = cpu_per_us(text, figures)
+    result |= cost(text, figures)
     return result
 
 
@@ -100,7 +105,7 @@ def ripple(text):
     figures = read_figures(text)
     quiet, noisy = count_of(figures, "quiet"), count_of(figures, "ripple")
     shift = 100 * ((quiet - 0.5 - READING_OFFSET_CLOCKS) / (noisy - 0.5 - READING_OFFSET_CLOCKS) - 1)
-    return {"shift_pct": shift, "cpu_s_per_us": cpu_per_us(text, figures)}
+    return {"shift_pct": shift} | cost(text, figures)
 
 
 def demo(text):
@@ -116,7 +121,7 @@ def testmode(text):
     errors = {code: error_pct(count_of(figures, f"code{code}"), calibration, code * INJECTOR_LSB_A) for code in TEST_CODES}
     low, high = worst(errors.values())
     result = {f"err_code{code}_pct": value for code, value in errors.items()}
-    result |= {"err_min_pct": low, "err_max_pct": high, "cpu_s_per_us": cpu_per_us(text, figures)}
+    result |= {"err_min_pct": low, "err_max_pct": high} | cost(text, figures)
     return result
 
 
@@ -224,7 +229,12 @@ def ramp(text):
     return result
 
 
-KINDS = {"convert": convert, "lag": lag, "ramp": ramp, "ripple": ripple, "testmode": testmode, "demo": demo}
+def frame_cost(text):
+    """The cost figures alone, for benches whose deck prints its own rows."""
+    return cost(text, read_figures(text))
+
+
+KINDS = {"convert": convert, "cost": frame_cost, "lag": lag, "ramp": ramp, "ripple": ripple, "testmode": testmode, "demo": demo}
 
 
 def main(argv=None):

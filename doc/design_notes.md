@@ -269,4 +269,10 @@ Moving the clocked section's NMOS row against its channel (attempt 7 of the swit
 On the comparator as finally drawn, the ramp bench at fast with VSET 0.4 V stopped at its first 600 nA ramp with "Timestep too small" at 374.6 ns, the comparator's decision, naming the node between the OTA's bias mirror and its cascode in elb_bias (db9dc08). ngspice then voids the whole run, so the bench's rows are not measured at that corner and VSET. The same deck stops at the same instant when run again, and the same ramp alone after the pedestal run does not. The cause is not found, and the bench's rows are listed as open.
 
 ## Test-mode mismatch sample stopped
-In the in-session CI run of 9d8492d, mismatch sample 5 of the test-mode deck at tt printed a count of 0 for code 3: its frame stopped with "Timestep too small; initial timepoint: cause unrecorded", three times in that deck. The other four samples read -0.54% to +5.25%, and the corner runs +0.68% to +4.33%. The cause is not found yet; the comparator's redraw and tail capacitor are the changes to the whole channel since the CI run of 68eb58e, in which the same sample ran through. The row test_mode_mismatch is therefore not measured in that run, and the run fails.
+In the in-session CI run of 9d8492d and in the CI run after it, mismatch sample 5 of the test-mode deck at tt printed a count of 0 for code 3: its frame stopped with "Timestep too small; initial timepoint: cause unrecorded". The log showed the cause one step earlier. The operating point of every frame of that sample failed plain Newton, gmin stepping and source stepping, and was reached only by the transient operating point, which failed for code 3. The other samples converged at gmin stepping in every frame.
+
+An operating point of that sample's code-3 frame alone reproduced it, with NaN at every node in the last iteration. With the StrongARM precharged, both inputs of the comparator's SR latch are low, so the latch holds either state and the operating point has three solutions. The nominal run settles with `hold` high, and code 4 of sample 5 with `hold` low. A `.nodeset` of `hold` and `hold_b` (either way round) made the same operating point converge at gmin stepping. The whole-channel decks (benches/common_channel.inc) now start the latch in the nominal state, `hold` high. The full sample-5 deck then ran all 14 frames with no failed stepping and read -0.38% to +2.78% over codes 3 to 15 (scratch copy of the CI deck with the nodeset added, 1,390 s of CPU).
+
+## Damping fault refused by the layout script
+The CI run after 9d8492d could not build the planted damping fault (2 pF in place of 20 pF). The preamplifier's tail capacitor was placed from the damping capacitors' size, so with the fault's smaller squares it moved left under the OTA, and its riser came too close to the OTA's cascode node on Metal3; the layout script refused it. The capacitor is now placed from the comparator's own position, at the same place as before in the product (the GDS is unchanged, compared with strmcmp), and the fault draws.
+
