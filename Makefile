@@ -9,7 +9,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 DEMO_LOG := build/signoff/demo.sim.demo/spec/demo/tt/run.log
 
-.PHONY: all demo convert crossings build layout layout-png table test pytest signoff sim-% plots clean
+.PHONY: all demo convert crossings build layout netlist layout-png table test pytest signoff sim-% plots clean
 
 all: demo
 
@@ -28,7 +28,7 @@ demo: build
 convert: build
 	signoff sim signoff/elbion.toml convert --corner tt
 
-build: $(CONTROLLER) $(PRESET) $(LATE) layout
+build: $(CONTROLLER) $(PRESET) $(LATE) netlist
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md.
 crossings: build
@@ -56,6 +56,13 @@ $(LATE): $(RTL) benches/elb_cosim_preset.vlt benches/elb_cosim_late.v
 # The front end is drawn afresh every time, so it always follows the schematic's sizes.
 layout:
 	$(KLAYOUT) -r layout/elb_frontend.py
+
+# Magic writes each gate finger as its own transistor, so the whole-channel runs take the extracted netlist with
+# the fingers merged back, which has 47 fewer compiled devices to evaluate at every iteration. The front end's own
+# configuration extracts it, and the extraction fails where the layout does not match the schematic.
+netlist: layout
+	signoff extract signoff/frontend.toml elb_frontend
+	$(PYTHON) -m tools.merge_fingers build/extracted/elb_frontend.spice build/extracted/elb_frontend_merged.spice
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/layout/elb_frontend.gds -rd png=doc/elb_frontend_layout.png -rd layers=drawn \

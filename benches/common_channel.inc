@@ -40,7 +40,9 @@ ifar ele 0 {ifar}
 * CLOCK AND CONTROLS
 vclk clk_src 0 pulse(0 {vddd} 2.5n 100p 100p 4.9n 10n)
 rclk clk_src clk 100
-vrstn rstn_src 0 pwl(0 0 50n 0 50.1n {vddd})
+* RST_N rises 7.5 ns after the first clock edge, and the release follows 10 clocks later. The frame starts from its
+* operating point, so no longer reset is needed.
+vrstn rstn_src 0 pwl(0 0 10n 0 10.1n {vddd})
 rrstn rstn_src rst_n 1k
 vtest test_src 0 {test*vddd}
 rtest test_src test 1k

@@ -276,3 +276,71 @@ An operating point of that sample's code-3 frame alone reproduced it, with NaN a
 ## Damping fault refused by the layout script
 The CI run after 9d8492d could not build the planted damping fault (2 pF in place of 20 pF). The preamplifier's tail capacitor was placed from the damping capacitors' size, so with the fault's smaller squares it moved left under the OTA, and its riser came too close to the OTA's cascode node on Metal3; the layout script refused it. The capacitor is now placed from the comparator's own position, at the same place as before in the product (the GDS is unchanged, compared with strmcmp), and the fault draws.
 
+## Where a CI run spends its time
+The CI run after 9d8492d took 114 minutes on 8 cores against CI's limit of 120: 79 minutes of specification rows and 34 of planted faults. The table lists every job of the specification rows of the in-session clean-clone run of 9d8492d, read from its run folders by tools/cost_table.py (wall time from the files' times, CPU from ngspice's printed analysis time, which the lag deck prints only once for eight runs; jobs under 200 s are summed in one row). The jobs add up to 9.8 hours, so 8 cores need at least 74 minutes. The test-mode deck alone, at the corners and in its five mismatch samples, is a third of it.
+
+| Bench | Corner | Jobs | Wall (s) | ngspice CPU (s) | Simulated (us) |
+|---|---|---|---|---|---|
+| testmode | tt_vset_0.4_samples | 5 | 6993 | 6929 | 60.5 |
+| comparator_offset | tt_samples | 30 | 2847 | 2744 |  |
+| testmode | slow_vset_0.4 | 1 | 2189 | 2176 | 14.8 |
+| convert | slow_vset_0.7 | 1 | 1842 | 1837 | 12.8 |
+| testmode | tt_vset_0.4 | 1 | 1515 | 1502 | 12.9 |
+| testmode | fast_vset_0.4 | 1 | 1313 | 1301 | 11.3 |
+| convert | tt_vset_0.7 | 1 | 1269 | 1264 | 11.0 |
+| convert | fast_vset_0.7 | 1 | 1114 | 1108 | 9.4 |
+| ramp | slow_vset_0.4 | 1 | 964 | 956 |  |
+| model | slow | 1 | 918 | 526 | 3.7 |
+| late_frame | slow | 1 | 822 | 819 |  |
+| ramp | tt_vset_0.4 | 1 | 810 | 802 |  |
+| ripple | slow_vset_0.7 | 1 | 803 | 800 | 5.3 |
+| model | tt_temp_70 | 1 | 720 | 363 | 3.2 |
+| model | tt | 1 | 681 | 337 | 3.1 |
+| late_frame | fast | 1 | 675 | 673 |  |
+| late_frame | tt | 1 | 673 | 671 |  |
+| ramp | fast_vset_0.4 | 1 | 672 | 665 |  |
+| ramp | slow_vset_0.7 | 1 | 645 | 641 |  |
+| model | fast | 1 | 619 | 318 | 2.7 |
+| lag | slow | 1 | 586 | 73 |  |
+| ripple | tt_vset_0.7 | 1 | 576 | 573 | 4.5 |
+| lag | tt | 1 | 557 | 68 |  |
+| lag | fast | 1 | 537 | 67 |  |
+| ramp | tt_vset_0.7 | 1 | 537 | 532 |  |
+| flow | tt | 1 | 530 | 0 |  |
+| ramp | fast_vset_0.7 | 1 | 507 | 502 |  |
+| ripple | fast_vset_0.7 | 1 | 489 | 487 | 3.8 |
+| comparator | fast | 1 | 266 | 262 |  |
+| comparator | tt | 1 | 259 | 255 |  |
+| reference | fast | 1 | 257 | 255 |  |
+| comparator | slow | 1 | 248 | 244 |  |
+| power | tt | 1 | 229 | 228 |  |
+| reference | slow | 1 | 224 | 222 |  |
+| other benches (11) | | 78 | 1483 | 348 | |
+| all | | 145 | 35367 | 30543 | |
+
+The planted faults run in parallel, each with two jobs. The integrator fault runs the model bench at three corners, and the model bench ran its whole-channel frames (about 330 s of CPU) after its block runs (about 350 s), so two model runs followed each other on one job and the faults took 34 minutes.
+
+## Profile of one whole-channel frame
+We profiled the 300 nA calibration frame of the convert bench at tt (0.903 us, count 72, commit cc0254b, extracted front end) by replacing one group of devices at a time in a scratch copy of the deck (a measurement only). Time points and Newton iterations repeat exactly from run to run, CPU time does not (the same deck took 101 s and 91 s on the shared machine), so the groups are ranked by device evaluations, iterations times devices.
+
+| change to the frame | devices | accepted points a clock | iterations a point | share of device evaluations |
+|---|---|---|---|---|
+| none | 420 | 81.5 | 4.78 | |
+| comparator as a behavioural model | 338 | 66.2 | 3.18 | 56% |
+| level shifters and standard cells as bridges | 286 | 83.3 | 4.36 | 36% |
+| DAC as a behavioural source | 302 | 81.5 | 4.78 | 28% |
+| schematic front end in place of the extracted one | 369 | 83.4 | 4.82 | 9% |
+| no step-ending probes on the controller inputs | 420 | 69.5 | 5.30 | 5% |
+| RST_N at 10 ns in place of 50 ns | 420 | 82.6 | 4.81 | 2.5% of the frame |
+
+Loading the matrix, which is evaluating the 420 compiled devices, takes 84% of the CPU; factoring takes 10%. The drawn comparator is the largest single part. Its regeneration and precharge add about 15 time points a clock, most of the 1,526 rejected points, and an iteration and a half to each point. The DAC never limits the time step, so it costs only its 118 devices. More than half of the points lie within 0.5 ns after a clock edge, and 42 a clock remain there with every group above replaced. Each frame spends 15.25 clocks before the release and 3 after the crossing, 20% of a 300 nA frame.
+
+## Levers tried on the cost
+Each lever was run alone and kept only where the counts at tt stayed those of the last landing (72, 206 and 38 at 300, 100 and 600 nA).
+- Extracted couplings under 0.1, 0.3 and 1 fF, and then all 114 that avoid VINT, VREF, the comparator's matched nodes and the clock nets, lumped to ground (300 nA frame, cc0254b). Count 72 in every case, 81.5 to 82.3 points a clock and 35,152 to 35,470 iterations against 35,152. Capacitors cost almost nothing next to the compiled devices, so this saved nothing and was not kept.
+- Gate fingers merged. Magic writes each finger as its own transistor, 121 in the front end against 70 instances in the schematic. tools/merge_fingers.py folds fingers that share every net, length and width into one instance with ng fingers and their junctions summed on the nets they sit on, 74 transistors, and the models configuration takes that netlist (`extracted`). On the 300 nA frame it kept count 72 with 82.4 points a clock and 35,249 iterations, and took 10 to 12% less CPU in two paired runs. A third pair on the 300 nA frame of this change's convert deck gave the same count with 35,249 iterations against 35,152 and 101.0 s against 112.0 s. The kit's mismatch model draws a threshold and mobility shift for each instance with a sigma over the root of its whole area, so one draw for a merged device has the spread of its fingers' mean, but the samples are different draws from before. The width and length draws are absolute, so a merged device's relative width spread is that of one finger rather than of the sum. Kept.
+- The lag deck's time step. It ran at a 20 ps maximum step; at 1 ns its sixteen edges moved by at most 0.0001 clock and its residuals by 0.00005 clock (0.200779 and -0.108259 against 0.200731 and -0.108251 at tt), and it took 262 s of CPU against 557 s. Kept.
+- The comparator offset run's time step, 1 ns in place of 0.2 ns. The offsets of three samples stayed within 0.0001 mV, but the run cost the same, so it was not kept.
+- The model bench runs its whole-channel frames beside its block runs. This saves no CPU, but a model run at tt took 7 minutes in place of 11, and the integrator fault's three model runs take about half as long.
+- RST_N at 10 ns in place of 50 ns in the whole-channel decks, which moves every frame's release 4 clocks earlier. The frames start from their operating points, so the extra 40 ns of reset held nothing. A scratch copy of the CI run's convert deck at tt (9d8492d) gave the same five counts, 72, 206, 38, 671 and 20, and each frame ended 40 ns sooner, 0.2 us of 11.0. Kept.
+- The pin buffers of RST_N, TEST and TCODE taken out (24 devices that never switch in a frame). A scratch copy of the same deck gave 72, 206 and 38 at 300, 100 and 600 nA, and the CPU fell by about a tenth, within the machine's noise. It changes the channel's top level, so it was not taken in this change.
