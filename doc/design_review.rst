@@ -142,7 +142,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - The conversion rows rest on the reading's constants L = 2.29 and D = 1.6 clocks, each the middle of figures from the runs that judge them, and no row holds D. D was measured only at VSET 0.7 V, the open-pin ramp delay not at all, and 30 nA reads 0.7 to 1.3 points above the model.
      - major
      - A ramp bench on the extracted front end alone, released by the level shifter's real edges, fits the charge line through the crossings against 1/I and holds L + D at each slope with the electrode at VSET 0.4 and 0.7 V. The stiffer OTA that shrinks D at its cause is later work.
-     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 1.9 clocks from that bench; ramp_offset_30n open at slow (signoff/pending)
+     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 2.0 clocks from that bench; every ramp row open (signoff/pending): the fast run at VSET 0.4 V stops, and 30 nA crosses 2.3 to 5.0 clocks early
    * - 21
      - test_entry_settle could not fail: its window ended at 199.9 us and settling was taken against WE's own end value. Its operating point fell back to a transient and failed at slow-cold-high.
      - major (bench blind)
@@ -177,7 +177,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - The CI run of the last landing took 86 minutes on 8 cores against CI's 120-minute limit, and more blocks drawn later add again.
      - major (CI)
      - The whole-channel decks cut by measured levers, with the CI run's wall and CPU time printed.
-     - open: the cost work that follows this change (signoff/pending, cost)
+     - in part: .ci/run prints the test step's wall and CPU time, and the whole-channel benches their simulated time, CPU and time points a clock; the levers taken so far are in the design notes; the targets are open (signoff/pending, cost)
    * - 28
      - Halving the DAC's unit current to save power doubles the sample-and-hold's tracking time constant and breaks the step-timing rows.
      - major
@@ -192,7 +192,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - Rows of ±0.5 clock on D and L separately are too tight at 30 nA and too loose together at 600 nA.
      - major
      - L + D together within ±0.5 clock at the 300 and 600 nA slopes, from a charge line fitted against 1/I on the same ramps, and ±3 clocks at 30 nA.
-     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 1.9 clocks from that bench; ramp_offset_30n open at slow (signoff/pending)
+     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 2.0 clocks from that bench; every ramp row open (signoff/pending): the fast run at VSET 0.4 V stops, and 30 nA crosses 2.3 to 5.0 clocks early
    * - 31
      - A 4 kHz mode by its table alone fails, because compressed steps come closer than the 100-clock code lead.
      - major
@@ -202,4 +202,4 @@ Every row of the specification was met in CI on the extracted front end when the
      - 30 minutes on 8 cores and 4 CPU hours cannot hold the listed decks.
      - major (CI)
      - A table of every deck first, then the whole-channel decks cut and the long decks split.
-     - open: the cost work that follows this change (signoff/pending, cost)
+     - in part: the table of every job of a CI run (tools/cost_table.py) and a profile of one whole-channel frame are in the design notes; the decks are not split yet and the targets are open (signoff/pending, cost)

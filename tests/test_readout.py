@@ -49,8 +49,8 @@ def test_convert_log():
     assert result["err_600n_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (333.5 - OFFSET) / 600 - 1))
     assert result["err_30n_pct"] == pytest.approx(100 * (300 * (666.5 - OFFSET) / (6999.5 - OFFSET) / 30 - 1))
     assert result["overrange_2u"] == 1
-    assert result["cpu_s_per_us"] == pytest.approx(200 / 11.0)
-    assert result["cpu_s"] == pytest.approx(200) and result["sim_us"] == pytest.approx(11.0)
+    assert result["analysis_s_per_us"] == pytest.approx(200 / 11.0)
+    assert result["analysis_s"] == pytest.approx(200) and result["sim_us"] == pytest.approx(11.0)
 
 
 def test_cost_points_per_cycle():
@@ -59,7 +59,7 @@ def test_cost_points_per_cycle():
     figures = {"stop_us_a": 0.5, "stop_us_b": 1.5, "points_a": 3000, "points_b": 10000}
     result = readout.cost(text, figures)
     assert result["points_per_cycle"] == pytest.approx(65)
-    assert result["cpu_s_per_us"] == pytest.approx(50)
+    assert result["analysis_s_per_us"] == pytest.approx(50)
     with pytest.raises(readout.BadInput):
         readout.cost("no timing here\n", figures)
 
@@ -143,7 +143,7 @@ def test_ramp_known_offsets():
     assert result["delay_open_clk"] == pytest.approx(0.8, abs=1e-6)
     assert result["residual_code15_clk"] == pytest.approx(0.8 + 2.4 - OFFSET, abs=1e-6)
     assert result["line_worst_clk"] < 1e-6
-    assert result["cpu_s"] == pytest.approx(12 * 19)
+    assert result["analysis_s"] == pytest.approx(12 * 19)
 
 
 def shifted(text, prefix, clocks):

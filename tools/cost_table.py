@@ -1,11 +1,11 @@
-"""Wall time, ngspice CPU time and simulated span of each job of a signoff run, as a Markdown table."""
+"""Wall time, ngspice analysis time and simulated span of each job of a signoff run, as a Markdown table."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.M)
+ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.M)
 SPAN = re.compile(r"^\s*stop_us_\S+\s*=\s*(\S+)\s*$", re.M)
 STARTS = ("run.log.cmd", "command.log.cmd")
 
@@ -15,29 +15,29 @@ class BadInput(Exception):
 
 
 def job(folder):
-    """(wall s, ngspice CPU s, simulated us or None) of one run folder."""
+    """(wall s, ngspice analysis s, simulated us or None) of one run folder."""
     start = next((folder / name for name in STARTS if (folder / name).is_file()), None)
     if start is None:
         raise BadInput(f"{folder}: no command file")
     files = [path for path in folder.rglob("*") if path.is_file()]
     wall = max(path.stat().st_mtime for path in files) - start.stat().st_mtime
     text = "".join(path.read_text(errors="replace") for path in files if path.suffix == ".log")
-    cpu = sum(float(value) for value in CPU.findall(text))
+    analysis = sum(float(value) for value in ANALYSIS.findall(text))
     spans = [float(value) for value in SPAN.findall(text)]
-    return wall, cpu, sum(spans) if spans else None
+    return wall, analysis, sum(spans) if spans else None
 
 
 def table(spec):
-    """Rows of bench, corner or samples, jobs, wall, CPU and span, longest wall first."""
+    """Rows of bench, corner or samples, jobs, wall, analysis time and span, longest wall first."""
     rows = {}
     for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
-        wall, cpu, span = job(folder)
+        wall, analysis, span = job(folder)
         corner = re.sub(r"_sample_\d+$", "_samples", folder.name)
         key = (folder.parent.name, corner)
-        jobs, walls, cpus, spans = rows.get(key, (0, 0.0, 0.0, None))
+        jobs, walls, analyses, spans = rows.get(key, (0, 0.0, 0.0, None))
         if span is not None:
             spans = (spans or 0.0) + span
-        rows[key] = (jobs + 1, walls + wall, cpus + cpu, spans)
+        rows[key] = (jobs + 1, walls + wall, analyses + analysis, spans)
     if not rows:
         raise BadInput(f"{spec}: no run folders")
     return sorted(((*key, *value) for key, value in rows.items()), key=lambda row: -row[3])
@@ -45,18 +45,18 @@ def table(spec):
 
 def markdown(rows, smallest=0.0):
     """The table, with the rows of less wall time than smallest summed into one."""
-    lines = ["| Bench | Corner | Jobs | Wall (s) | ngspice CPU (s) | Simulated (us) |", "|---|---|---|---|---|---|"]
-    for bench, corner, jobs, wall, cpu, span in rows:
+    lines = ["| Bench | Corner | Jobs | Wall (s) | ngspice analysis (s) | Simulated (us) |", "|---|---|---|---|---|---|"]
+    for bench, corner, jobs, wall, analysis, span in rows:
         if wall >= smallest:
             simulated = f"{span:.1f}" if span is not None else ""
-            lines.append(f"| {bench} | {corner} | {jobs} | {wall:.0f} | {cpu:.0f} | {simulated} |")
+            lines.append(f"| {bench} | {corner} | {jobs} | {wall:.0f} | {analysis:.0f} | {simulated} |")
     rest = [row for row in rows if row[3] < smallest]
     if rest:
         lines.append(f"| other benches ({len({row[0] for row in rest})}) | | {sum(row[2] for row in rest)} | "
                      f"{sum(row[3] for row in rest):.0f} | {sum(row[4] for row in rest):.0f} | |")
     total_wall = sum(row[3] for row in rows)
-    total_cpu = sum(row[4] for row in rows)
-    lines.append(f"| all | | {sum(row[2] for row in rows)} | {total_wall:.0f} | {total_cpu:.0f} | |")
+    total_analysis = sum(row[4] for row in rows)
+    lines.append(f"| all | | {sum(row[2] for row in rows)} | {total_wall:.0f} | {total_analysis:.0f} | |")
     return "\n".join(lines)
 
 

@@ -15,7 +15,7 @@ INJECTOR_LSB_A = 40e-9
 TEST_CODES = range(3, 16)
 
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-_CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$")
+_ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$")
 
 
 class BadInput(Exception):
@@ -79,13 +79,14 @@ def worst(errors):
 
 
 def cost(text, figures):
-    """CPU seconds, simulated microseconds and accepted time points per clock cycle of a deck's frames."""
-    seconds = [float(match[1]) for match in map(_CPU.match, text.splitlines()) if match]
+    """Analysis seconds, simulated microseconds and accepted time points per clock cycle of a deck's frames.
+    ngspice's analysis time is wall time in this build, so it is close to CPU time only with a core for each run."""
+    seconds = [float(match[1]) for match in map(_ANALYSIS.match, text.splitlines()) if match]
     simulated = sum(value for name, value in figures.items() if name.startswith("stop_us_"))
     points = sum(value for name, value in figures.items() if name.startswith("points_"))
     if not seconds or simulated <= 0:
         raise BadInput("no analysis time or simulated span printed")
-    result = {"cpu_s": sum(seconds), "sim_us": simulated, "cpu_s_per_us": sum(seconds) / simulated}
+    result = {"analysis_s": sum(seconds), "sim_us": simulated, "analysis_s_per_us": sum(seconds) / simulated}
     if points:
         result["points_per_cycle"] = points / (simulated * 1e-6 / CLOCK_PERIOD_S)
     return result
@@ -222,10 +223,10 @@ def ramp(text):
             result[f"offset_{label}_clk"] = offset
             result[f"residual_{label}_clk"] = offset - READING_OFFSET_CLOCKS
             result[f"lag_{label}_clk"] = edge - 0.5 - cross
-    seconds = [float(match[1]) for match in map(_CPU.match, text.splitlines()) if match]
+    seconds = [float(match[1]) for match in map(_ANALYSIS.match, text.splitlines()) if match]
     if not seconds:
         raise BadInput("no analysis time printed")
-    result["cpu_s"] = sum(seconds)
+    result["analysis_s"] = sum(seconds)
     return result
 
 

@@ -266,7 +266,11 @@ The comparator bench reads the offset with no mismatch from VREF ramping through
 Moving the clocked section's NMOS row against its channel (attempt 7 of the switched wiring) and the faster slow-corner sizings of the delay attempts each pushed the offset further positive at tt as well, so the offset follows the clocked section's coupling rather than the followers. The cause at fast is not found, and comparator_systematic_offset stays open.
 
 ## Ramp bench stopped at fast
-On the comparator as finally drawn, the ramp bench at fast with VSET 0.4 V stopped at its first 600 nA ramp with "Timestep too small" at 374.6 ns, the comparator's decision, naming the node between the OTA's bias mirror and its cascode in elb_bias (db9dc08). ngspice then voids the whole run, so the bench's rows are not measured at that corner and VSET. The same deck stops at the same instant when run again, and the same ramp alone after the pedestal run does not. The cause is not found, and the bench's rows are listed as open.
+On the comparator as finally drawn, the ramp bench at fast with VSET 0.4 V stopped at its first 600 nA ramp with "Timestep too small" at 374.6 ns, naming the node between the OTA's bias mirror and its cascode in elb_bias (db9dc08). With the front end's fingers merged (caf3477) the bench runs through at fast at both VSET values.
+
+The stop is numerical. With the unmerged extraction of the same layout it comes back at the same instant and node, with or without the pedestal run before it. The instant lies in the evaluation one clock before the deciding edge, while both latch nodes fall through 1.6 to 1.8 V, and Newton failed even at a step of 1.25e-21 s, where every capacitor holds its node. The named node moved by 6 uV over the whole ramp. A run that passes takes the very same time points up to 374.6181 ns. Each of these let the ramp pass with the same crossing and deciding edge (29.6595 and 32.9999 clocks): 1 fF on the bias node, 50 fF on another mirror node, 1 fF on the V0 replica, the bias instance moved after the front end in the netlist, pivrel 1e-2, KLU, and a 0.1 ns maximum step. A larger iteration limit did not. They change only the round-off of one linear solve, so none was taken, and a decoupling capacitor on the bias node has no electrical reason. The full deck with the unmerged netlist reordered gave residuals within 0.003 clock of the merged run's, so the merge moved nothing but the round-off. Any deck of this design can meet such a point again.
+
+Note that the written deck sets VSET again after its control block, so a copy cut off there runs at 0.7 V, where this ramp does not stop.
 
 ## Test-mode mismatch sample stopped
 In the in-session CI run of 9d8492d and in the CI run after it, mismatch sample 5 of the test-mode deck at tt printed a count of 0 for code 3: its frame stopped with "Timestep too small; initial timepoint: cause unrecorded". The log showed the cause one step earlier. The operating point of every frame of that sample failed plain Newton, gmin stepping and source stepping, and was reached only by the transient operating point, which failed for code 3. The other samples converged at gmin stepping in every frame.
@@ -277,9 +281,9 @@ An operating point of that sample's code-3 frame alone reproduced it, with NaN a
 The CI run after 9d8492d could not build the planted damping fault (2 pF in place of 20 pF). The preamplifier's tail capacitor was placed from the damping capacitors' size, so with the fault's smaller squares it moved left under the OTA, and its riser came too close to the OTA's cascode node on Metal3; the layout script refused it. The capacitor is now placed from the comparator's own position, at the same place as before in the product (the GDS is unchanged, compared with strmcmp), and the fault draws.
 
 ## Where a CI run spends its time
-The CI run after 9d8492d took 114 minutes on 8 cores against CI's limit of 120: 79 minutes of specification rows and 34 of planted faults. The table lists every job of the specification rows of the in-session clean-clone run of 9d8492d, read from its run folders by tools/cost_table.py (wall time from the files' times, CPU from ngspice's printed analysis time, which the lag deck prints only once for eight runs; jobs under 200 s are summed in one row). The jobs add up to 9.8 hours, so 8 cores need at least 74 minutes. The test-mode deck alone, at the corners and in its five mismatch samples, is a third of it.
+The CI run after 9d8492d took 114 minutes on 8 cores against CI's limit of 120: 79 minutes of specification rows and 34 of planted faults. The table lists every job of the specification rows of the in-session clean-clone run of 9d8492d, read from its run folders by tools/cost_table.py (wall time from the files' times, and ngspice's printed analysis time, which this build of ngspice measures as wall time and the lag deck prints for only part of its runs; jobs under 200 s are summed in one row). The jobs add up to 9.8 hours with one job on each core, so 8 cores need at least 74 minutes. The test-mode deck alone, at the corners and in its five mismatch samples, is a third of it.
 
-| Bench | Corner | Jobs | Wall (s) | ngspice CPU (s) | Simulated (us) |
+| Bench | Corner | Jobs | Wall (s) | ngspice analysis (s) | Simulated (us) |
 |---|---|---|---|---|---|
 | testmode | tt_vset_0.4_samples | 5 | 6993 | 6929 | 60.5 |
 | comparator_offset | tt_samples | 30 | 2847 | 2744 |  |
@@ -338,9 +342,9 @@ Loading the matrix, which is evaluating the 420 compiled devices, takes 84% of t
 ## Levers tried on the cost
 Each lever was run alone and kept only where the counts at tt stayed those of the last landing (72, 206 and 38 at 300, 100 and 600 nA).
 - Extracted couplings under 0.1, 0.3 and 1 fF, and then all 114 that avoid VINT, VREF, the comparator's matched nodes and the clock nets, lumped to ground (300 nA frame, cc0254b). Count 72 in every case, 81.5 to 82.3 points a clock and 35,152 to 35,470 iterations against 35,152. Capacitors cost almost nothing next to the compiled devices, so this saved nothing and was not kept.
-- Gate fingers merged. Magic writes each finger as its own transistor, 121 in the front end against 70 instances in the schematic. tools/merge_fingers.py folds fingers that share every net, length and width into one instance with ng fingers and their junctions summed on the nets they sit on, 74 transistors, and the models configuration takes that netlist (`extracted`). On the 300 nA frame it kept count 72 with 82.4 points a clock and 35,249 iterations, and took 10 to 12% less CPU in two paired runs. A third pair on the 300 nA frame of this change's convert deck gave the same count with 35,249 iterations against 35,152 and 101.0 s against 112.0 s. The kit's mismatch model draws a threshold and mobility shift for each instance with a sigma over the root of its whole area, so one draw for a merged device has the spread of its fingers' mean, but the samples are different draws from before. The width and length draws are absolute, so a merged device's relative width spread is that of one finger rather than of the sum. Kept.
-- The lag deck's time step. It ran at a 20 ps maximum step; at 1 ns its sixteen edges moved by at most 0.0001 clock and its residuals by 0.00005 clock (0.200779 and -0.108259 against 0.200731 and -0.108251 at tt), and it took 262 s of CPU against 557 s. Kept.
+- Gate fingers merged. Magic writes each finger as its own transistor, 121 in the front end against 70 instances in the schematic. tools/merge_fingers.py folds fingers that share every net, length and width into one instance with ng fingers and their junctions summed on the nets they sit on, 74 transistors, and the models configuration takes that netlist (`extracted`). On the 300 nA frame it kept count 72 with 82.4 points a clock and 35,249 iterations, and took 10 to 12% less CPU in two paired runs (ngspice's analysis time, each pair run side by side). A third pair on the 300 nA frame of this change's convert deck gave the same count with 35,249 iterations against 35,152 and 101.0 s against 112.0 s of analysis time. The whole convert deck at tt on the merged netlist alone (RST_N still at 50 ns) gave 72, 206, 38, 671 and 20, the counts of the last landing. The kit's mismatch model draws a threshold and mobility shift for each instance with a sigma over the root of its whole area, so one draw for a merged device has the spread of its fingers' mean, but the samples are different draws from before. The width and length draws are absolute, so a merged device's relative width spread is that of one finger rather than of the sum. Kept.
+- The lag deck's time step. It ran at a 20 ps maximum step; at 1 ns its sixteen edges moved by at most 0.0001 clock and its residuals by 0.00005 clock (0.200779 and -0.108259 against 0.200731 and -0.108251 at tt), and the bench took 262 s of CPU at tt, where the CI run's job had taken 557 s. Kept.
 - The comparator offset run's time step, 1 ns in place of 0.2 ns. The offsets of three samples stayed within 0.0001 mV, but the run cost the same, so it was not kept.
 - The model bench runs its whole-channel frames beside its block runs. This saves no CPU, but a model run at tt took 7 minutes in place of 11, and the integrator fault's three model runs take about half as long.
-- RST_N at 10 ns in place of 50 ns in the whole-channel decks, which moves every frame's release 4 clocks earlier. The frames start from their operating points, so the extra 40 ns of reset held nothing. A scratch copy of the CI run's convert deck at tt (9d8492d) gave the same five counts, 72, 206, 38, 671 and 20, and each frame ended 40 ns sooner, 0.2 us of 11.0. Kept.
+- RST_N at 10 ns in place of 50 ns in the whole-channel decks, which moves every frame's release 4 clocks earlier. The frames start from their operating points, so the extra 40 ns of reset held nothing. A scratch copy of the CI run's convert deck at tt (9d8492d) gave the same five counts, 72, 206, 38, 671 and 20, and each frame ended 40 ns sooner, 0.2 us of 11.0 in the deck and 0.56 us of 12.9 in the test-mode deck. Kept.
 - The pin buffers of RST_N, TEST and TCODE taken out (24 devices that never switch in a frame). A scratch copy of the same deck gave 72, 206 and 38 at 300, 100 and 600 nA, and the CPU fell by about a tenth, within the machine's noise. It changes the channel's top level, so it was not taken in this change.
