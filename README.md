@@ -23,60 +23,63 @@ The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is 
 
 The datasheet (doc/datasheet.md) describes the channel, its pins, its transfer function and its results at every corner, with the model's error and resolution from 20 pA to 600 nA.
 
-The figures below come from the clean-clone `.ci/run` of commit 68eb58e (a fresh clone, an empty HOME, and a copy of the locked limits beside it), in which every one of the 52 rows of `signoff run signoff/elbion.toml` was met. Its `signoff run signoff/elbion.toml` ended SIGNOFF PASS, with all three planted faults caught, and its `signoff run signoff/frontend.toml` ended SIGNOFF PASS with the layout fault caught; the open items of signoff/pending are figures that no row holds. In the models configuration the front end (OTA, conveyor, integrator, reset switch, damping network and comparator) is the netlist extracted from its drawn layout, with capacitance only; every other block is its schematic. Model figures come from the model bench, which runs its own block simulations and its own whole-channel frames at each corner.
+The figures below come from the in-session clean-clone `.ci/run` of commit caf3477 (a fresh clone, an empty HOME, and a copy of the locked limits beside it). In the models configuration the front end (OTA, conveyor, integrator, reset switch, damping network and comparator) is the netlist extracted from its drawn layout, with capacitance only and its gate fingers merged back into multi-finger devices (tools/merge_fingers.py); every other block is its schematic. Model figures come from the model bench, which runs its own block simulations and its own whole-channel frames at each corner. Every row of the specification was met, and all three planted faults were caught. The run ended SIGNOFF FAIL only because two open items of signoff/pending (ramp_offset_300n and ramp_offset_open_320n) were met in it and had to be removed; the commit after it removes them, and its own CI run is recorded below.
 
-| specification row | limit | result, worst over tt, slow and fast | status |
+| specification row | limit | result over tt, slow and fast | status |
 |---|---|---|---|
-| function_typical, 30 nA after the 300 nA calibration | within 6% | +1.60% (tt) | met |
-| function_corners, 30 nA | within 6% | +1.18% to +1.60% | met |
-| convert_100n | within 6% | +0.51% to +0.74% | met |
-| convert_600n | within 8% | -0.91% to +0.71% | met |
+| function_typical, 30 nA after the 300 nA calibration | within 6% | +0.88% (tt) | met |
+| function_corners, 30 nA | within 6% | +0.52% to +0.99% | met |
+| convert_100n | within 6% | -0.34% to +0.21% | met |
+| convert_600n | within 8% | -0.37% to +2.28% | met |
 | overrange, 2 uA flagged | flagged | flagged at every corner | met |
-| ripple, 100 nA under 20 mV of ripple | within 2% | 0% to -0.60% | met |
-| power, at tt | at most 270 uW | 268.3 uW; 259.8 uW on the redrawn comparator (signoff sim of db9dc08) | met |
+| ripple, 100 nA under 20 mV of ripple | within 2% | 0% | met |
+| power, at tt | at most 270 uW | 259.5 uW | met |
 | electrode_shift | within 1 mV | 0.0002 mV | met |
-| loop_60n, loop_600n | at least 45 deg | 60.3 deg, 76.6 deg (fast) | met |
-| loop_open_120n, loop_open_600n | at least 45 deg | 65.4 deg, 69.8 deg (fast) | met |
+| loop_60n, loop_600n | at least 45 deg | 60.3 deg, 76.5 deg (fast) | met |
+| loop_open_120n, loop_open_600n | at least 45 deg | 65.4 deg, 69.7 deg (fast) | met |
 | reset_buffer margin | at least 45 deg | 53.1 deg (fast) | met |
-| test_mode_low, test_mode_high | within 10% | +0.09% to +3.10% | met |
-| test_mode_mismatch_low and high, five samples at tt | within 10% | -2.40% to +2.51% | met |
-| model_agreement, model less transistors at 100 nA | within 2 points | -0.60 to 0.00 points | met |
-| stretch_20p_hot, model at 20 pA and 70 C | within 10% | -0.02% | met (stretch) |
+| test_mode_low, test_mode_high | within 10% | +0.68% to +4.33% | met |
+| test_mode_mismatch_low and high, five samples at tt | within 10% | -1.96% to +5.25% | met |
+| model_agreement, model less transistors at 100 nA | within 2 points | 0.00 points at every corner | met |
+| stretch_20p_hot, model at 20 pA and 70 C | within 10% | -4.59% | met (stretch) |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
 | flow_setup, flow_hold, flow_violations | at least 0 ns, 0 | 0.70 ns, 0.083 ns, 0 | met |
-| electrode_offset, loop_2n, loop_20p (reported) | none | 5.2 mV (3 sigma), 17.4 deg, 16.7 deg | reported |
-| late_frame_early, late_frame_late (the project's rows) | 0 to 15 clocks | 3 to 9 clocks after the step | met |
-| comparator_lag_300n, comparator_lag_600n (the project's rows) | within 0.5 clock of L | -0.38 to +0.37 clock; -0.21 to +0.28 clock on the redrawn comparator (signoff sim of db9dc08) | met |
-| range_20p, lowest current converted (the project's row, model) | at most 20 pA | 8.8 to 13.2 pA | met |
+| electrode_offset, loop_2n, loop_20p (reported) | none | -6.3 to +6.8 mV (3 sigma), 17.5 to 19.0 deg, 17.0 to 20.0 deg | reported |
 
-The comparator has since been redrawn symmetric (four equal follower wells, matched and shielded outputs, guard rings, a tail capacitor against its kick), the reading's D moved from 1.6 to 2.0 clocks, and new benches judge the drawn comparator, the reading's offset and the test-mode entry. Their rows, from `signoff sim` of commit db9dc08 at tt, slow and fast on the extracted front end (the offset sigma from 30 mismatch samples at tt), are below; every open one is listed in signoff/pending with its reason and attempts.
+The project's own rows from the same run:
 
 | project row | limit | result | status |
 |---|---|---|---|
-| comparator_delay, 10 mV overdrive at the corner's V0 and code-255 levels | at most 5 ns | 3.54 (tt), 5.57 (slow), 2.97 ns (fast) | open at slow |
-| comparator_kickback, on the floating integrator | at most 1 mV | 0.35, 0.28, 0.46 mV | met |
+| range_20p, lowest current converted (model) | at most 20 pA | at most 12.9 pA (slow) | met |
+| late_frame_early, late_frame_late | 0 to 15 clocks | 6 to 11 clocks after the step | met |
+| comparator_lag_300n, comparator_lag_600n | within 0.5 clock of L | -0.21 to +0.28 clock | met |
+| comparator_kickback, on the floating integrator | at most 1 mV | 0.35, 0.28, 0.46 mV (tt, slow, fast) | met |
+| comparator_pair_mismatch, extracted wiring of matched nodes | at most 5% | 2.98% | met |
+| test_entry_settle, test_code_up_settle, test_code_down_settle | 800 us, 10 us, 10 us | at most 28.8 us, 6.1 us, 6.9 us | met |
+| ramp_offset_300n, ramp_offset_open_320n, L + D on the front end's ramps | within 0.5 clock | -0.38 to +0.47 clock | met |
+| DAC, sample-and-hold, reset buffer, reference and injector rows | as listed in signoff/elbion.toml | all within their limits | met |
+| comparator_delay, 10 mV overdrive at the corner's V0 and code-255 levels | at most 5 ns | 3.54, 5.56, 2.98 ns | open at slow |
 | comparator_load | at most 25 fF | 8.3 to 9.2 fF; 37.2 fF at the slow code-255 level | open at slow |
 | comparator_systematic_offset | within 0.5 mV | +0.30, -0.18, +1.12 mV | open at fast |
-| comparator_offset, comparator_offset_top, sigma of 30 samples | at most 2 mV | 2.12 and 2.08 mV (the in-session CI run of 9d8492d) | open |
-| comparator_pair_mismatch, extracted wiring of matched nodes | at most 5% | 2.98% | met |
-| comparator_switched, comparator_switched_wiring | at most 90 fF, 40 fF | 117.6 fF (tt), 112.3 fF of wiring | open |
-| power_target | at most 243 uW | 259.8 uW | open |
-| ramp_offset_600n, ramp_offset_300n, L + D on the front end's ramps | within 0.5 clock | -0.57 to +0.47 clock; the fast run at VSET 0.4 V stops | open |
-| ramp_offset_open_600n, ramp_offset_open_320n, pin open | within 0.5 clock | -0.61 to -0.03 clock; the fast run stops | open |
-| ramp_offset_30n | within 3 clocks | -2.9 to -5.3 clocks | open |
-| test_entry_settle, test_code_up_settle, test_code_down_settle | 800 us, 10 us, 10 us | 22.3 to 28.8 us, at most 6.1 us, at most 6.9 us (9288905) | met |
+| comparator_offset, comparator_offset_top, sigma of 30 samples | at most 2 mV | 2.22 and 2.16 mV | open |
+| comparator_switched, comparator_switched_wiring | at most 90 fF, 40 fF | 117.6 to 125.7 fF, 112.3 fF of wiring | open |
+| power_target | at most 243 uW | 259.5 uW | open |
+| ramp_offset_600n, ramp_offset_open_600n | within 0.5 clock | -0.57 and -0.61 clock at slow, VSET 0.4 V | open |
+| ramp_offset_30n | within 3 clocks | -5.9 to -2.9 clocks | open |
+
+Every open row is listed in signoff/pending with its reason and the attempts recorded in doc/design_notes.md.
 
 The reading is I = G / (COUNT - 0.5 - L - D). L = 2.29 clocks is the comparator's lag, the middle of what the lag bench measures at every corner (1.91 to 2.66 clocks). D is the delay from the releasing edge to the conveyor's ramp. The model bench first found 15.3 to 17.2 ns and D was 1.6 clocks; the ramp bench, which fits the charge line through the front end's own crossings and holds VRST on the reset buffer's decoupling as the channel does, puts L + D at 3.72 to 4.76 clocks over 300 and 600 nA, corners and VSET, and D is now 2.0 clocks, so that L + D = 4.29 sits in the middle. The cause of the delay: as VINT falls, M1's gate-drain capacitance pulls the OTA's output, WE sags by a fraction of a millivolt and less current reaches VINT for the first part of the ramp. Taking D off moved 100 nA from +1.85..+2.64% to +0.51..+0.74% and 600 nA from -1.47..-3.14% to -0.91..+0.71% (the CI runs of 638b697 and 68eb58e).
 
-The model bench predicts the error within 2% from 100 pA to 600 nA at tt, slow and fast, and 5.4% at 20 pA at tt. Its noise estimate from .noise gives one 20 pA frame 22 to 28% rms, because the conveyor loop keeps only 17 to 20 degrees of margin at 20 pA and its noise peaks near 1 kHz (doc/design_notes.md).
-
-Each whole-channel bench prints `cpu_s_per_us`, the CPU seconds ngspice spends for each microsecond of transient. In the CI run of 68eb58e the convert bench read 132 s a microsecond at tt, 129 s at fast and 159 s at slow, the ripple bench 131 to 168 s and the test-mode bench 107 to 156 s, with the CI run of the commit before it sharing the 8 cores for its first hour; the target is 80 s at tt (signoff/pending). The run took 112 minutes of wall time on 8 cores, against the 45-minute target. .ci/run prints its wall time at its end.
-
-The CI run of the commit before, 30fc44c, met the same rows with the same figures, but the planted integrator fault stopped its model bench instead of moving its figure: the bench's ramps were sized for 200 fF and ended before the larger integrator reached V0. The bench now ends each ramp at the comparator's decision (doc/design_notes.md).
+The model bench predicts the error within 2.3% from 20 pA to 600 nA at tt, slow and fast, and -4.6% at 20 pA at 70 C (in-session CI run of caf3477). Its noise estimate from .noise gives one 20 pA frame 22 to 25% rms and 100 pA 5.6 to 6.3%, because the conveyor loop keeps only 17 to 20 degrees of margin at 20 pA and its noise peaks near 1 kHz (doc/design_notes.md).
 
 The controller passes its self-checking testbench on the RTL and, once and outside CI, on the flow's synthesised and routed netlists (doc/logic_bench.md). The stock OpenROAD flow routes it on sg13g2_stdcell in 305 x 305 um with 2,186 cells (doc/elb_controller_routed.png).
 
 The front end is drawn by layout/elb_frontend.py (doc/elb_frontend_layout.png). signoff/frontend.toml judges the extracted front end alone (loop margin at 60 nA, DRC and LVS), and a planted layout fault there must be caught. The models configuration plants three faults: a damping capacitor a tenth of its size (caught by loop_open_120n), the integrator at twice its area (caught by range_20p) and the hold raised with the code instead of a clock before it (caught by logic_bench).
+
+## Cost of a CI run
+
+.ci/run prints the wall and CPU time of its test step, and each whole-channel bench prints its simulated microseconds, ngspice's analysis time (`analysis_s`, which this build of ngspice measures as wall time) and its accepted time points per clock cycle. In the in-session CI run of caf3477 the test step took 94 minutes of wall time and 8 h 55 min of CPU on 8 cores, with two other simulations sharing the machine; the CI run before this change took 114 minutes. The targets are 30 minutes and 4 CPU hours (signoff/pending, cost). The convert bench read 136 s of analysis time a microsecond at tt there, on a machine with more runs than cores, and a 300 nA frame at tt read 101 s on a quieter machine, with 82 accepted points a clock. doc/design_notes.md holds the table of every job of a CI run, a profile of one whole-channel frame and the levers tried. The levers taken so far are the front end's gate fingers merged back (about 10% of a whole-channel run), RST_N 40 ns earlier in each frame, the lag bench at 1 ns steps and the model bench's whole-channel frames run beside its block runs, which halved the planted faults' time (880 s against 2,032 s). The counts at tt stayed 72, 206, 38, 671 and 20 at 300, 100, 600 and 30 nA and 2 uA.
 
 ## Using it
 
@@ -89,6 +92,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make test` | the unit tests and `signoff run` on each configuration in signoff/ (what CI runs) |
 | `make sim-BENCH` | one bench at the typical corner, for example `make sim-loop` |
 | `make layout`, `make layout-png` | draws the front end into build/layout/, and its picture into doc/ |
+| `make netlist` | extracts the drawn front end with Magic (through `signoff extract`) and merges its gate fingers into build/extracted/elb_frontend_merged.spice, the netlist that the models configuration simulates |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.md (`python3 -m tools.crossings doc/crossings.md --bench NAME` runs one bench again) |
 | `make table` | writes rtl/elb_table_pkg.sv again from tools/reference_table.py |
 | `make logic` | the controller's testbench and reset test in Icarus (`make logic NETLIST=path` runs them on a gate-level netlist) |
@@ -105,7 +109,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | flow/ | the OpenROAD flow's configuration, constraints and slack script for the controller |
 | layout/ | the KLayout script that draws the front end with the kit's PCells, and the one that renders its picture |
 | benches/ | ngspice testbenches, and the Verilator wrapper of the controller |
-| tools/ | the reference table generator, the model of errors and noise, the measurement scripts that the benches call, the logic and flow runners, the plots and the crossings runner |
+| tools/ | the reference table generator, the model of errors and noise, the measurement scripts that the benches call, the logic and flow runners, the plots, the crossings runner, the finger merge of the extracted netlist and the cost table of a run |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | unit tests of the measurement code, their cases, and the planted faults |
 | doc/ | the datasheet, the design review, the design notes, the crossings report, the logic bench's notes and the pictures |

@@ -348,3 +348,5 @@ Each lever was run alone and kept only where the counts at tt stayed those of th
 - The model bench runs its whole-channel frames beside its block runs. This saves no CPU, but a model run at tt took 7 minutes in place of 11, and the integrator fault's three model runs take about half as long.
 - RST_N at 10 ns in place of 50 ns in the whole-channel decks, which moves every frame's release 4 clocks earlier. The frames start from their operating points, so the extra 40 ns of reset held nothing. A scratch copy of the CI run's convert deck at tt (9d8492d) gave the same five counts, 72, 206, 38, 671 and 20, and each frame ended 40 ns sooner, 0.2 us of 11.0 in the deck and 0.56 us of 12.9 in the test-mode deck. Kept.
 - The pin buffers of RST_N, TEST and TCODE taken out (24 devices that never switch in a frame). A scratch copy of the same deck gave 72, 206 and 38 at 300, 100 and 600 nA, and the CPU fell by about a tenth, within the machine's noise. It changes the channel's top level, so it was not taken in this change.
+
+With these levers the in-session clean-clone CI run of caf3477 took 95 minutes, its test step 94 minutes of wall time and 8 h 55 min of CPU, against 114 minutes for the CI run before them, while two other simulations shared the 8 cores for most of it. The specification rows took 80 minutes and the planted faults 880 s against 2,032 s. The counts at tt stayed 72, 206, 38, 671 and 20. The targets of 30 minutes and 4 CPU hours are far off: the profile puts the next savings in the drawn comparator's regeneration and in the DAC's 118 devices, which are design changes.
