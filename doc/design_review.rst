@@ -142,7 +142,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - The conversion rows rest on the reading's constants L = 2.29 and D = 1.6 clocks, each the middle of figures from the runs that judge them, and no row holds D. D was measured only at VSET 0.7 V, the open-pin ramp delay not at all, and 30 nA reads 0.7 to 1.3 points above the model.
      - major
      - A ramp bench on the extracted front end alone, released by the level shifter's real edges, fits the charge line through the crossings against 1/I and holds L + D at each slope with the electrode at VSET 0.4 and 0.7 V. The stiffer OTA that shrinks D at its cause is later work.
-     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 2.0 clocks from that bench; every ramp row open (signoff/pending): the fast run at VSET 0.4 V stops, and 30 nA crosses 2.3 to 5.0 clocks early
+     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 2.0 clocks from that bench; ramp_offset_300n and ramp_offset_open_320n met, ramp_offset_600n, ramp_offset_open_600n and ramp_offset_30n open at slow (signoff/pending; in-session CI run of caf3477)
    * - 21
      - test_entry_settle could not fail: its window ended at 199.9 us and settling was taken against WE's own end value. Its operating point fell back to a transient and failed at slow-cold-high.
      - major (bench blind)
@@ -152,7 +152,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - Power had 0.6% of margin (268.3 uW against 270 uW), because the drawn comparator switches about 80 fF more than its schematic and the reset buffer was halved to fit.
      - major (margin)
      - The comparator budgeted by its switched capacitance, at most 90 fF a cycle on the drawn cell; the reset buffer's current back only with that saving; power at most 243 uW at tt.
-     - rows comparator_switched and power_target (open in signoff/pending: 117 fF and 259.8 uW at tt), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
+     - rows comparator_switched and power_target (open in signoff/pending: 117.6 fF and 259.5 uW at tt), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
    * - 23
      - The drawn comparator was not symmetric: unequal follower wells and wiring (61.65 against 43.66 fF), follow_p beside the VDDA rail, no guard rings, and the RSTB riser 0.3 um from VRST for 68 um.
      - major
@@ -162,7 +162,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - The comparator's rows judged its schematic at fixed 1.0 and 1.9 V from 6 samples, so the drawn cell, the slow corner's levels and the offset's upper bound went unseen.
      - major (bench blind)
      - The comparator bench runs the drawn comparator inside the extracted front end at the corner's V0 and code-255 levels, on the floating integrator, with 30 mismatch samples for the offset at each level.
-     - rows comparator_delay, comparator_kickback, comparator_load and comparator_systematic_offset at every corner, comparator_offset and comparator_offset_top from 30 samples (comparator and comparator_offset benches); delay at slow, load at the slow top level and the systematic offset at fast open (signoff/pending)
+     - rows comparator_delay, comparator_kickback, comparator_load and comparator_systematic_offset at every corner, comparator_offset and comparator_offset_top from 30 samples (comparator and comparator_offset benches); delay at slow, load at the slow top level, the systematic offset at fast and the offset sigma (2.22 and 2.16 mV) open (signoff/pending)
    * - 25
      - The bottom of the range is not resolved in one frame (22 to 28% rms at 20 pA), and the release pedestal with the level shifter's edges is -1.09 to +4.11 mV.
      - major (product)
@@ -187,12 +187,12 @@ Every row of the specification was met in CI on the extracted front end when the
      - The comparator cannot meet 20 uA at 3.3 V and 100 MHz with its drawn wiring, and restoring the reset buffer first reads 281 uW.
      - major
      - Budget by switched capacitance (6.4 uA static and at most 90 fF, about 30 uA clocked); the buffer's current back only with the saving.
-     - rows comparator_switched and power_target (open in signoff/pending: 117 fF and 259.8 uW at tt), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
+     - rows comparator_switched and power_target (open in signoff/pending: 117.6 fF and 259.5 uW at tt), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
    * - 30
      - Rows of ±0.5 clock on D and L separately are too tight at 30 nA and too loose together at 600 nA.
      - major
      - L + D together within ±0.5 clock at the 300 and 600 nA slopes, from a charge line fitted against 1/I on the same ramps, and ±3 clocks at 30 nA.
-     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 2.0 clocks from that bench; every ramp row open (signoff/pending): the fast run at VSET 0.4 V stops, and 30 nA crosses 2.3 to 5.0 clocks early
+     - rows ramp_offset_600n, ramp_offset_300n and ramp_offset_30n at both VSET and ramp_offset_open_600n and ramp_offset_open_320n with the pin open, at every corner (ramp bench); D set to 2.0 clocks from that bench; ramp_offset_300n and ramp_offset_open_320n met, ramp_offset_600n, ramp_offset_open_600n and ramp_offset_30n open at slow (signoff/pending; in-session CI run of caf3477)
    * - 31
      - A 4 kHz mode by its table alone fails, because compressed steps come closer than the 100-clock code lead.
      - major
