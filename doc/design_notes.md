@@ -222,7 +222,11 @@ RSTB to VRST fell from 11.91 to 0.70 fF. VINT's own wiring grew from 37.68 to 40
 On the drawn comparator the kick on VINT, floating on its own 200 fF, was 1.01 and 1.08 mV at tt (V0 and code-255 levels) and 1.26 and 1.35 mV at fast, against 1 mV (comparator bench, extracted front end, 4809170). The old bench had read 0.48 mV on the schematic, driving INN from 100 kOhm. Written out at tt, the latch kicks the preamplifier outputs, the cascodes pass ±6 to 7 mV on to casc_n and casc_p, the preamplifier's tail moves ±3.3 mV, follow_n ±1.7 mV, and VINT about half of that through the follower's gate capacitance. Removing the 12 fF of wiring between VINT and follow_n changed the kick by 2%. A capacitor from the tail to VSS holds the tail instead: 200 fF gave 0.59 mV at tt, 400 fF 0.48 mV and 600 fF 0.40 mV, and 300 fF still gave 0.69 mV at fast (scratch copies of the extracted front end). The tail capacitor is a 20 x 20 um cap_cmim of about 600 fF, drawn in the free corner right of the damping capacitors. On the landed layout the kick is 0.35, 0.28 and 0.46 mV at tt, slow and fast, and the lag residuals stay within ±0.28 clock.
 
 ## Comparator at the top of the slow corner
-At the slow corner the code-255 level is 2.146 V on a 3.0 V supply. The follower's source then sits 0.11 V below VDDA, its 0.7 uA source (8.4/6 um, mirrored from a 4/2 um diode) leaves saturation, the follower's gain falls and its gate capacitance is no longer bootstrapped, so the comparator loads VINT with 37.2 fF there against 8.0 to 9.5 fF at every other level and corner (schematic, AC at the level). Six sizings were tried on the schematic. A 16/2 um diode with 25.2/4.5 um sources (same currents) read 17.7 fF. Drawn in band 3, those devices made the band taller and pushed the clocked section to the right, and the switched wiring rose from 119 to 153 fF and the clocked current at tt from 41.5 to 47.9 uA (about 21 uW), so the bias went back to its drawn sizes and comparator_load stays open until the bias is drawn where it does not stretch the clocked section.
+At the slow corner the code-255 level is 2.146 V on a 3.0 V supply, and the follower outputs sit 0.11 V below VDDA. The 8.4/6 um sources, mirrored from a 4/2 um diode, leave saturation there. The follower's gain falls to 0.85 and its gate capacitance is no longer bootstrapped, so the comparator loads VINT with 37.2 fF, against 7.8 to 9.4 fF at every other level and corner (comparator bench, caf3477). Three attempts:
+1. Sources of 25.2/4.5 um from a 16/2 um diode read 17.7 fF on the schematic, but they made band 3 taller and raised the switched wiring from 119 to 153 fF, so they were backed out.
+2. Sources of 18/4.3 um in three 6 um fingers read 20.3 fF without a taller band, but their row was 4.9 um longer and moved the clocked section right, and the systematic offset at tt rose from +0.30 to +0.40 mV (scratch).
+3. The mirror at a third of the current density: a 12/2 um diode in two fingers, 14.2/3.475 um sources in three fingers and a 3.2/2 um tail reference, with the currents unchanged at tt and the bias row as long as before (branch helper-cmpload, 780526b). The load is 20.0 fF at slow, and the delay, kick, lag, systematic offset, wiring and power stay within a few percent. But a source's threshold now moves the follower output 0.77 mV per mV against 0.52, and the offset sigma over 30 samples at tt read 2.45 and 2.37 mV at V0 and the code-255 level, against 2.22 and 2.16 mV on caf3477 in the in-session CI run, where the limit is 2 mV. It was not taken, because it trades a met-looking load row for a larger offset, and comparator_load stays open.
+
 
 The delay at slow is 5.6 to 6.0 ns against 5 ns. Timed stage by stage at slow, the clock gate and level shift take 2.2 ns, the latch 1.3 ns, its buffer 0.9 ns and the output driver 1.2 ns, the last because its PMOS has little overdrive from VDDD at 1.08 V. Three attempts on scratch copies:
 1. One device at a time (latch buffers 0.6 um, reset_gate driver 1 um, SR latch NMOS 1 um, output PMOS 4 um): 5.67 to 5.86 ns.
