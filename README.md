@@ -23,7 +23,7 @@ The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The controller is 
 
 The datasheet (doc/datasheet.md) describes the channel, its pins, its transfer function and its results at every corner, with the model's error and resolution from 20 pA to 600 nA.
 
-The figures below come from the in-session clean-clone `.ci/run` of commit caf3477 (a fresh clone, an empty HOME, and a copy of the locked limits beside it). In the models configuration the front end (OTA, conveyor, integrator, reset switch, damping network and comparator) is the netlist extracted from its drawn layout, with capacitance only and its gate fingers merged back into multi-finger devices (tools/merge_fingers.py); every other block is its schematic. Model figures come from the model bench, which runs its own block simulations and its own whole-channel frames at each corner. Every row of the specification was met, and all three planted faults were caught. The run ended SIGNOFF FAIL only because two open items of signoff/pending (ramp_offset_300n and ramp_offset_open_320n) were met in it and had to be removed; the commit after it removes them, and its own CI run is recorded below.
+The figures below come from the in-session clean-clone `.ci/run` of commit caf3477 (a fresh clone, an empty HOME, and a copy of the locked limits beside it). In the models configuration the front end (OTA, conveyor, integrator, reset switch, damping network and comparator) is the netlist extracted from its drawn layout, with capacitance only and its gate fingers merged back into multi-finger devices (tools/merge_fingers.py); every other block is its schematic. Model figures come from the model bench, which runs its own block simulations and its own whole-channel frames at each corner. Every row of the specification was met, and all three planted faults were caught. The run ended SIGNOFF FAIL only because two open items of signoff/pending (ramp_offset_300n and ramp_offset_open_320n) were met in it and had to be removed; the commit after it removes them, and its own CI run (07a15e2) gave the same figures and is recorded under Using it.
 
 | specification row | limit | result over tt, slow and fast | status |
 |---|---|---|---|
@@ -79,11 +79,11 @@ The front end is drawn by layout/elb_frontend.py (doc/elb_frontend_layout.png). 
 
 ## Cost of a CI run
 
-.ci/run prints the wall and CPU time of its test step, and each whole-channel bench prints its simulated microseconds, ngspice's analysis time (`analysis_s`, which this build of ngspice measures as wall time) and its accepted time points per clock cycle. In the in-session CI run of caf3477 the test step took 94 minutes of wall time and 8 h 55 min of CPU on 8 cores, with two other simulations sharing the machine; the CI run before this change took 114 minutes. The targets are 30 minutes and 4 CPU hours (signoff/pending, cost). The convert bench read 136 s of analysis time a microsecond at tt there, on a machine with more runs than cores, and a 300 nA frame at tt read 101 s on a quieter machine, with 82 accepted points a clock. doc/design_notes.md holds the table of every job of a CI run, a profile of one whole-channel frame and the levers tried. The levers taken so far are the front end's gate fingers merged back (about 10% of a whole-channel run), RST_N 40 ns earlier in each frame, the lag bench at 1 ns steps and the model bench's whole-channel frames run beside its block runs, which halved the planted faults' time (880 s against 2,032 s). The counts at tt stayed 72, 206, 38, 671 and 20 at 300, 100, 600 and 30 nA and 2 uA.
+.ci/run prints the wall and CPU time of its test step, and each whole-channel bench prints its simulated microseconds, ngspice's analysis time (`analysis_s`, which this build of ngspice measures as wall time) and its accepted time points per clock cycle. In the in-session clean-clone CI run of 07a15e2, alone on the machine, the whole run took 83 minutes and its test step 82 minutes of wall time and 8 h 53 min of CPU on 8 cores; the CI run before this change took 114 minutes. The targets are 30 minutes and 4 CPU hours (signoff/pending, cost). The convert bench read 136 s of analysis time a microsecond at tt there, on a machine with more runs than cores, and a 300 nA frame at tt read 101 s on a quieter machine, with 82 accepted points a clock. doc/design_notes.md holds the table of every job of a CI run, a profile of one whole-channel frame and the levers tried. The levers taken so far are the front end's gate fingers merged back (about 10% of a whole-channel run), RST_N 40 ns earlier in each frame, the lag bench at 1 ns steps and the model bench's whole-channel frames run beside its block runs, which halved the planted faults' time (870 s against 2,032 s). The counts at tt stayed 72, 206, 38, 671 and 20 at 300, 100, 600 and 30 nA and 2 uA.
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice (with XSPICE and d_cosim), Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD-flow-scripts at $FLOW_HOME, KLayout, Magic, Netgen, and Python 3 with NumPy and pytest (Matplotlib for `make plots`). Only a run whose last line is SIGNOFF PASS is signed off. In the last CI run both configurations ended SIGNOFF PASS; signoff/pending lists the project's open figures that no row of the configuration holds, and CI prints it first.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice (with XSPICE and d_cosim), Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD-flow-scripts at $FLOW_HOME, KLayout, Magic, Netgen, and Python 3 with NumPy and pytest (Matplotlib for `make plots`). Only a run whose last line is SIGNOFF PASS is signed off. In the in-session clean-clone CI run of 07a15e2, `signoff run signoff/frontend.toml` ended SIGNOFF PASS and `signoff run signoff/elbion.toml` ended SIGNOFF OPEN: every row of the specification and all three planted faults passed, and every item that failed is a project row on signoff/pending, so the models configuration is not signed off yet. signoff/pending also lists the open figures that no row holds, and CI prints it first.
 
 | command | what it does |
 |---|---|

@@ -354,3 +354,40 @@ Each lever was run alone and kept only where the counts at tt stayed those of th
 - The pin buffers of RST_N, TEST and TCODE taken out (24 devices that never switch in a frame). A scratch copy of the same deck gave 72, 206 and 38 at 300, 100 and 600 nA, and the CPU fell by about a tenth, within the machine's noise. It changes the channel's top level, so it was not taken in this change.
 
 With these levers the in-session clean-clone CI run of caf3477 took 95 minutes, its test step 94 minutes of wall time and 8 h 55 min of CPU, against 114 minutes for the CI run before them, while two other simulations shared the 8 cores for most of it. The specification rows took 80 minutes and the planted faults 880 s against 2,032 s. The counts at tt stayed 72, 206, 38, 671 and 20. The targets of 30 minutes and 4 CPU hours are far off: the profile puts the next savings in the drawn comparator's regeneration and in the DAC's 118 devices, which are design changes.
+
+The in-session clean-clone CI run of 07a15e2, which differs from caf3477 only in the readout's figure names and the open items, had the machine to itself. It took 83 minutes, its test step 82 minutes of wall time and 8 h 53 min of CPU; the specification rows took 68 minutes and the planted faults 870 s. Its jobs add up to 8.4 hours against 9.8 before the levers:
+
+| Bench | Corner | Jobs | Wall (s) | ngspice analysis (s) | Simulated (us) |
+|---|---|---|---|---|---|
+| testmode | tt_vset_0.4_samples | 5 | 6690 | 6625 | 61.8 |
+| comparator_offset | tt_samples | 30 | 2317 | 2211 |  |
+| testmode | slow_vset_0.4 | 1 | 2060 | 2047 | 14.2 |
+| convert | slow_vset_0.7 | 1 | 1842 | 1836 | 12.6 |
+| testmode | tt_vset_0.4 | 1 | 1406 | 1394 | 12.3 |
+| convert | tt_vset_0.7 | 1 | 1235 | 1229 | 10.8 |
+| testmode | fast_vset_0.4 | 1 | 1214 | 1203 | 10.8 |
+| convert | fast_vset_0.7 | 1 | 1094 | 1089 | 9.2 |
+| ripple | slow_vset_0.7 | 1 | 783 | 780 | 5.2 |
+| ramp | slow_vset_0.4 | 1 | 766 | 759 |  |
+| late_frame | slow | 1 | 754 | 750 | 6.0 |
+| late_frame | tt | 1 | 625 | 622 | 6.0 |
+| ramp | tt_vset_0.4 | 1 | 591 | 584 |  |
+| late_frame | fast | 1 | 581 | 579 | 6.1 |
+| flow | tt | 1 | 574 | 0 |  |
+| model | slow | 1 | 568 | 576 | 3.6 |
+| ramp | fast_vset_0.4 | 1 | 521 | 515 |  |
+| ramp | slow_vset_0.7 | 1 | 520 | 517 |  |
+| ripple | tt_vset_0.7 | 1 | 484 | 481 | 4.4 |
+| ripple | fast_vset_0.7 | 1 | 443 | 439 | 3.8 |
+| ramp | tt_vset_0.7 | 1 | 398 | 394 |  |
+| model | tt_temp_70 | 1 | 360 | 367 | 3.1 |
+| model | tt | 1 | 357 | 363 | 3.1 |
+| ramp | fast_vset_0.7 | 1 | 356 | 353 |  |
+| model | fast | 1 | 334 | 338 | 2.6 |
+| reference | fast | 1 | 251 | 248 |  |
+| power | tt | 1 | 222 | 221 | 1.9 |
+| reference | slow | 1 | 220 | 216 |  |
+| reference | tt | 1 | 213 | 211 |  |
+| lag | tt | 1 | 201 | 20 |  |
+| other benches (12) | | 82 | 2124 | 711 | |
+| all | | 145 | 30105 | 27678 | |
