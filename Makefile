@@ -58,7 +58,7 @@ layout:
 	$(KLAYOUT) -r layout/elb_frontend.py
 
 # Magic writes each gate finger as its own transistor, so the whole-channel runs take the extracted netlist with
-# the fingers merged back, which has 47 fewer compiled devices to evaluate at every iteration. The front end's own
+# the fingers merged back, which has fewer compiled devices to evaluate at every iteration. The front end's own
 # configuration extracts it, and the extraction fails where the layout does not match the schematic.
 netlist: layout
 	signoff extract signoff/frontend.toml elb_frontend

@@ -10,7 +10,8 @@ Elbion analog supply power while converting 100 nA with the comparator clocked
 tran 1n 1.9u
 rusage time
 let points = length(time) - 1
-echo "stop_us_window = 1.9"
+let stop_us = time[points] * 1e6
+echo "stop_us_window = $&stop_us"
 echo "points_window = $&points"
 let pw = -v(vdda) * i(vsupply)
 meas tran analog_w avg pw from=0.3u to=1.9u

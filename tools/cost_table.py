@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$", re.M)
+from tools import readout
+
 SPAN = re.compile(r"^\s*stop_us_\S+\s*=\s*(\S+)\s*$", re.M)
 STARTS = ("run.log.cmd", "command.log.cmd")
 
@@ -22,7 +23,7 @@ def job(folder):
     files = [path for path in folder.rglob("*") if path.is_file()]
     wall = max(path.stat().st_mtime for path in files) - start.stat().st_mtime
     text = "".join(path.read_text(errors="replace") for path in files if path.suffix == ".log")
-    analysis = sum(float(value) for value in ANALYSIS.findall(text))
+    analysis = sum(readout.analysis_seconds(text))
     spans = [float(value) for value in SPAN.findall(text)]
     return wall, analysis, sum(spans) if spans else None
 

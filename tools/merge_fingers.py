@@ -1,24 +1,12 @@
 """The extracted front end with the gate fingers of each transistor merged back into one multi-finger instance."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+from tools.wiring import BadInput, value
+
 TRANSISTORS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-class BadInput(Exception):
-    pass
-
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match or match[2].lower() not in SCALE:
-        raise BadInput(f"cannot read the value {text!r}")
-    return float(match[1]) * SCALE[match[2].lower()]
 
 
 def transistor(line):
@@ -38,7 +26,7 @@ def transistor(line):
 def merge(text):
     """Fingers that share gate, bulk, model, length, width and the unordered pair of drain and source nets become
     one instance with ng fingers; each junction's area and perimeter go with the net that it sits on."""
-    groups, lines, originals = {}, [], {}
+    groups, lines = {}, []
     for line in text.splitlines():
         device = transistor(line)
         if device is None:
@@ -49,17 +37,16 @@ def merge(text):
         if key not in groups:
             groups[key] = []
             lines.append(key)
-        groups[key].append(device)
-        originals[id(device)] = line
+        groups[key].append((device, line))
 
     merged = 0
     for index, line in enumerate(lines):
         if not isinstance(line, tuple):
             continue
-        fingers = groups[line]
-        if len(fingers) == 1:
-            lines[index] = originals[id(fingers[0])]
+        if len(groups[line]) == 1:
+            lines[index] = groups[line][0][1]
             continue
+        fingers = [device for device, _ in groups[line]]
         name, drain, gate, source, bulk, model, parameters = fingers[0]
         area = {drain: 0.0, source: 0.0}
         perimeter = {drain: 0.0, source: 0.0}

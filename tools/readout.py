@@ -78,10 +78,15 @@ def worst(errors):
     return min(values), max(values)
 
 
+def analysis_seconds(text):
+    """ngspice's printed analysis times of a log; this build measures them as wall time."""
+    return [float(match[1]) for match in map(_ANALYSIS.match, text.splitlines()) if match]
+
+
 def cost(text, figures):
-    """Analysis seconds, simulated microseconds and accepted time points per clock cycle of a deck's frames.
-    ngspice's analysis time is wall time in this build, so it is close to CPU time only with a core for each run."""
-    seconds = [float(match[1]) for match in map(_ANALYSIS.match, text.splitlines()) if match]
+    """Analysis seconds, simulated microseconds and accepted time points per clock cycle of a deck's frames; the
+    analysis time is close to CPU time only with a core for each run."""
+    seconds = analysis_seconds(text)
     simulated = sum(value for name, value in figures.items() if name.startswith("stop_us_"))
     points = sum(value for name, value in figures.items() if name.startswith("points_"))
     if not seconds or simulated <= 0:
@@ -223,7 +228,7 @@ def ramp(text):
             result[f"offset_{label}_clk"] = offset
             result[f"residual_{label}_clk"] = offset - READING_OFFSET_CLOCKS
             result[f"lag_{label}_clk"] = edge - 0.5 - cross
-    seconds = [float(match[1]) for match in map(_ANALYSIS.match, text.splitlines()) if match]
+    seconds = analysis_seconds(text)
     if not seconds:
         raise BadInput("no analysis time printed")
     result["analysis_s"] = sum(seconds)

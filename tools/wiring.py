@@ -31,7 +31,7 @@ def value(word):
             return float(text[:-1]) * scale[text[-1]]
         return float(text)
     except (ValueError, IndexError):
-        raise BadInput(f"unreadable capacitance {word!r}") from None
+        raise BadInput(f"unreadable value {word!r}") from None
 
 
 def read_capacitors(path):
