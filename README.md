@@ -79,7 +79,7 @@ The front end is drawn by layout/elb_frontend.py (doc/elb_frontend_layout.png). 
 
 ## Cost of a CI run
 
-.ci/run prints the wall and CPU time of its test step, and each whole-channel bench prints its simulated microseconds, ngspice's analysis time (`analysis_s`, which this build of ngspice measures as wall time) and its accepted time points per clock cycle. In the in-session clean-clone CI run of 07a15e2, alone on the machine, the whole run took 83 minutes and its test step 82 minutes of wall time and 8 h 53 min of CPU on 8 cores; the CI run before this change took 114 minutes. The targets are 30 minutes and 4 CPU hours (signoff/pending, cost). The convert bench read 136 s of analysis time a microsecond at tt there, on a machine with more runs than cores, and a 300 nA frame at tt read 101 s on a quieter machine, with 82 accepted points a clock. doc/design_notes.md holds the table of every job of a CI run, a profile of one whole-channel frame and the levers tried. The levers taken so far are the front end's gate fingers merged back (about 10% of a whole-channel run), RST_N 40 ns earlier in each frame, the lag bench at 1 ns steps and the model bench's whole-channel frames run beside its block runs, which halved the planted faults' time (870 s against 2,032 s). The counts at tt stayed 72, 206, 38, 671 and 20 at 300, 100, 600 and 30 nA and 2 uA.
+.ci/run prints the wall and CPU time of its test step, and each whole-channel bench prints its simulated microseconds, ngspice's analysis time (`analysis_s`, which this build of ngspice measures as wall time) and its accepted time points per clock cycle. In the in-session clean-clone CI run of 07a15e2, alone on the machine, the whole run took 83 minutes and its test step 82 minutes of wall time and 8 h 53 min of CPU on 8 cores; the CI run before this change took 114 minutes. The targets are 30 minutes and 4 CPU hours (signoff/pending, cost). The convert bench read 136 s of analysis time a microsecond at tt there, on a machine with more runs than cores, and the 300 nA frame of the same deck, run alone as a scratch copy (extracted front end with merged fingers), read 101 s with 82 accepted points a clock. doc/design_notes.md holds the table of every job of a CI run, a profile of one whole-channel frame and the levers tried. The levers taken so far are the front end's gate fingers merged back (about 10% of a whole-channel run), RST_N 40 ns earlier in each frame, the lag bench at 1 ns steps and the model bench's whole-channel frames run beside its block runs, which halved the planted faults' time (870 s against 2,032 s). The counts at tt stayed 72, 206, 38, 671 and 20 at 300, 100, 600 and 30 nA and 2 uA.
 
 ## Using it
 

@@ -172,7 +172,7 @@ Below a few nA the electrode's pole falls below the OTA's dominant pole and the 
 
 ## Mismatch and noise
 
-Mismatch is drawn with fixed seeds at tt. In the in-session CI run of caf3477 the electrode's offset before trim is -6.3 to +6.8 mV at 3 sigma (30 samples), the drawn comparator's offset sigma 2.22 mV at V0 and 2.16 mV at the code-255 level (30 samples, against the project's 2 mV), the reset buffer's 0.43 mV (10 samples), and five samples of the whole channel in test mode read within -1.96% and +5.25%.
+Mismatch is drawn with fixed seeds at tt. In the in-session CI run of caf3477 (extracted front end, other blocks schematic) the electrode's offset before trim is -6.3 to +6.8 mV at 3 sigma (30 samples), the drawn comparator's offset sigma 2.22 mV at V0 and 2.16 mV at the code-255 level (30 samples, against the project's 2 mV), the reset buffer's 0.43 mV (10 samples), and five samples of the whole channel in test mode read within -1.96% and +5.25%.
 
 The model reports the statistical terms apart, at the limits that the rows hold: a comparator offset sigma of 2 mV, a reset buffer offset sigma of 0.6 mV, and 0.1% of 2 V0 for the copy of the DAC's offset current that makes VRST. Above 6 nA the window is the whole volt from VRST to V0, so each is 0.2% or less. At 20 pA the window is about 75 mV, and they are 2.5%, 0.75% and 2.5% at one sigma (model, tt).
 

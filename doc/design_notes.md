@@ -391,3 +391,7 @@ The in-session clean-clone CI run of 07a15e2, which differs from caf3477 only in
 | lag | tt | 1 | 201 | 20 |  |
 | other benches (12) | | 82 | 2124 | 711 | |
 | all | | 145 | 30105 | 27678 | |
+
+## Extraction inside the layout target
+The first cut of the merged netlist ran `signoff extract` inside `make layout`. The front end's planted layout fault (an open strap to the third damping capacitor) then failed that extraction's match, so the fault's build would have failed, which signoff counts as no catch. The extraction and merge now sit in their own target, `make netlist`, which `make build` and the models configuration's circuit faults use, and the front end's configuration keeps `make layout` for its layout fault.
+
