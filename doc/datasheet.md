@@ -86,7 +86,7 @@ The figures in this section come from the clean-clone CI run of commit 68eb58e (
 | model less transistors at 100 nA | within 2 points | 0.00 | -0.42 | -0.60 |
 | analog power, comparator clocked, injector off | at most 270 uW | 268.3 uW | | |
 | test mode with injector mismatch, five samples | within 10% | -2.40% to +2.51% | | |
-| electrode offset before trim, 3 sigma of 30 samples (reported) | | 5.2 mV | | |
+| electrode offset before trim, 3 sigma of 30 samples (reported; in-session CI run of caf3477) | | -6.3 to +6.8 mV | | |
 | model error at 20 pA and 70 C (stretch) | within 10% | -0.02% | | |
 
 The project holds its blocks to their own rows in the same run:
