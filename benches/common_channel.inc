@@ -20,10 +20,12 @@
 vsupply vdda_dc 0 {vdd}
 vcentre vdda_sq vdda_dc pwl(0 0 2.5n 0 2.6n {-ripple/2})
 vripple vdda vdda_sq pulse(0 {ripple} 2.5n 100p 100p 4.9n 10n)
-* The logic supply arrives through its pin and board with a local decoupling.
+* The logic supply arrives through its pin and board with a local decoupling and its ESR. Without the ESR a
+* frame of one mismatch sample stopped at a decision edge with a time step too small (design notes).
 vddd vddd_pin 0 {vddd}
 rvddd vddd_pin vddd 1
-cvddd vddd 0 1n
+cvddd vddd vddd_esr 1n
+resr vddd_esr 0 0.1
 * The bias reference reaches its pin as a current with the pad's capacitance.
 ibias vdda ibias 1u
 cibias ibias 0 1p

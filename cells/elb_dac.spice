@@ -5,13 +5,19 @@ XMREF NREF IB VDDA VDDA sg13_hv_pmos w=17u l=20u ng=34          ; 34 units of 0.
 XCREF IB VCAS NREF VDDA sg13_hv_pmos w=17u l=2u ng=34           ; cascode, same density as the output cascodes
 
 * CASCODE BIAS
-* VCAS gets its own branch and 4 pF to VDDA. The cascode drains kick it at every code step, and a kick that
-* reached the IB diode took microseconds to leave the large gate area of the sources.
+* VCAS gets its own branch and 4 pF. The cascode drains kick it at every code step, and a kick that reached the
+* IB diode took microseconds to leave the large gate area of the sources. The capacitor goes to VSS, because
+* to VDDA it held VCAS at the supply through power-up and cut off every cascode for 20 to 40 us.
 XMCB NCB IB VDDA VDDA sg13_hv_pmos w=4u l=20u ng=8              ; 8 units, about 0.24 uA
 XNCB NCB NCB VSS VSS sg13_hv_nmos w=1u l=10u                    ; NMOS diode of the cascode bias
 XNCS VCAS NCB VSS VSS sg13_hv_nmos w=1u l=10u                   ; 1:1 sink for XPCB
 XPCB VCAS VCAS VDDA VDDA sg13_hv_pmos w=0.6u l=10u              ; narrow diode, leaves each source about 0.33 V of drain voltage
-XCCAS VCAS VDDA cap_cmim w=51.6u l=51.6u                        ; 4 pF holds VCAS during code steps
+XCCAS VCAS VSS cap_cmim w=51.6u l=51.6u                         ; 4 pF holds VCAS during code steps
+
+* START-UP
+* The sources' gate area couples IB up with the supply, and the 1 uA from elb_bias alone took about 20 us to pull
+* it down to the diode. XSTART does that while VCAS is still low, and stays off once VCAS is up.
+XSTART VSS VCAS IB VDDA sg13_hv_pmos w=1u l=1u
 
 * OFFSET SOURCE
 * 265.6 units set V0 / LSB = 1.000 V / 3.765 mV. The 264 fingers are 0.8% wider than a unit, and the

@@ -1,7 +1,7 @@
 .subckt elb_frontend VSET WE VRST VREF RST RSTB CLK EN CMP IB_OTA IB_CMP VDDA VDDD VSS
 
 * CONVEYOR
-xota VSET WE gate IB_OTA VDDA VSS elb_ota
+xota VSET WE gate IB_OTA VREF VDDA VSS elb_ota
 xm1 vint gate WE VSS sg13_hv_nmos w=40u l=2u ng=4         ; weak inversion up to 600 nA, long for gm*ro
 
 * INTEGRATOR

@@ -203,3 +203,8 @@ Every row of the specification was met in CI on the extracted front end when the
      - major (CI)
      - A table of every deck first, then the whole-channel decks cut and the long decks split.
      - in part: the table of every job of a CI run (tools/cost_table.py) and a profile of one whole-channel frame are in the design notes; the decks are not split yet and the targets are open (signoff/pending, cost)
+   * - 33
+     - Supplies ramped from zero leave the double layer 420 mV above VSET, and the first frame fails.
+     - major
+     - DAC start-up, the OTA held until bias and VREF are up, WE tied to VSET meanwhile.
+     - startup rows

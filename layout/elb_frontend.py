@@ -564,12 +564,12 @@ POWER = {"VSS": 0.6, "VDDA": 0.6, "VDDD": 0.6}
 # preamplifier output, whose capacitance sets the comparator's lag.
 BANDS = [
     Band(["VSS", "WE", "gate", "VDDA"]
-         + slots(local("bn", "fa", "xa", "cn", "cp", "xb", "fb"),
+         + slots(local("bn", "fa", "xa", "cn", "cp", "xb", "fb", "hold", "mid", "run"),
                  ["VRST", "RSTB", "RST", "VREF", "VSS/5", "spacer/10", CMP + "follow_p", "spacer/11", "VSS/6",
                   "spacer/12", CMP + "follow_n", "spacer/13", "VSS/7"])
          + ["VSS/1", "spacer/1", "vint", "spacer/2", "VSS/2"], POWER),
     Band(["VSS", "VDDA", "gate"]
-         + slots(local("xa", "pa", "xb", "cp", "IB_OTA", "tail", "cn", "pb"),
+         + slots(local("xa", "pa", "xb", "cp", "IB_OTA", "tail", "cn", "pb", "hold", "run"),
                  ["VSS/8", "spacer/14", CMP + "follow_p", "spacer/15", "VSS/9", CMP + "casc_p", CMP + "tail",
                   CMP + "casc_n", "VSS/10", "spacer/16", CMP + "follow_n", "spacer/17", "VSS/11", "spacer/18",
                   CMP + "pre_p", "spacer/8", CMP + "nbias", "spacer/9", CMP + "pre_n", "spacer/19", "VSS/12"]),
@@ -582,7 +582,7 @@ BANDS = [
             ("VSET", CMP + "arm_x_n"),
             (CMP + "arm_foot", CMP + "sr_b_mid", CMP + "nbias"),
             ("CMP", CMP + "set_b", CMP + "clk_nd"),
-            (CMP + "hold_b", CMP + "clk_d"),
+            (CMP + "hold_b", CMP + "clk_d", OTA + "hold"),
             (CMP + "hold", CMP + "shift_a", "CLK"),
             (CMP + "sr_q_mid", CMP + "set", CMP + "shift_b", "EN"),
             "VSS/3", "spacer/3", CMP + "latch_p", "spacer/4",
@@ -621,11 +621,14 @@ class Ota:
     def __init__(self, x):
         b1, b2, b3, _ = BANDS
         self.x0 = x
-        sinks = [Mos(OTA + name) for name in ("xsink", "xsinka", "xcasa", "xstack2", "xstack1", "xsinkp", "xcasb", "xsinkb")]
+        sinks = [Mos(OTA + name) for name in ("xsink", "xsinka", "xcasa", "xstack2", "xstack1", "xsinkp", "xcasb", "xsinkb",
+                                              "xready", "xrunn", "xclampo")]
         end1 = b1.group(sinks, x)
-        tops = [Mos(OTA + name) for name in ("xdrive", "xtopa", "xtopca", "xref", "xtail", "xfeedn", "xdiodep", "xtopcb", "xtopb")]
+        tops = [Mos(OTA + name) for name in ("xdrive", "xtopa", "xtopca", "xref", "xtail", "xfeedn", "xdiodep", "xtopcb", "xtopb",
+                                             "xclampa", "xrunp", "xload")]
         end2 = b2.group(tops, x, well="VDDA")
         end3 = b3.group(pair_units(OTA + "xina", OTA + "xinb", OTA + "tail"), x + 8.0, well=OTA + "tail")
+        end3 = b3.group([Mos(OTA + "xcharge")], end3 + 2.5)
         self.x1 = max(end1, end2, end3)
 
     def wiring(self):
@@ -636,6 +639,8 @@ class Ota:
             riser(OTA + name, next(lanes), ends)
         riser("gate", next(lanes), (b1, b2))
         riser("WE", next(lanes), (b1, b3))
+        riser(OTA + "hold", next(lanes), (b1, b2, b3))
+        riser(OTA + "run", next(lanes), (b1, b2))
         to_top("IB_OTA", next(lanes), (b2,))
         to_top("VSET", next(lanes), (b3,))
         to_top("WE", next(lanes), (b3,))
@@ -987,7 +992,9 @@ def build():
     ota = Ota(51.0)
     FRAME["vdda_x"] = ota.x0 - 0.2
     conveyor = Conveyor(ota.x1 + 2.5)
-    comparator = Comparator(conveyor.x1 + 2.5)
+    # The OTA's start-up sense device stands where VREF's track starts, clear of the reset switch's tracks.
+    sense_x1 = BANDS[0].group([Mos(OTA + "xsense")], conveyor.x1 + 2.5)
+    comparator = Comparator(sense_x1 + 2.5)
 
     side = size("xdampc1", "w") + 1.2
     FRAME["damping"] = side + 4.5

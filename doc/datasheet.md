@@ -32,7 +32,7 @@ The front end (OTA, conveyor, integrator, reset switch, damping network and comp
 | VDDA, VSS | supply | 3.0 to 3.6 V | analog supply and the common ground |
 | VDDD | supply | 1.08 to 1.32 V | logic supply |
 | IBIAS | input | VDDA | 1 uA bias reference current into the block |
-| VSET | input | 0.4 to 0.7 V | electrode potential, a high-impedance gate input |
+| VSET | input | 0.4 to 0.7 V | electrode potential, a gate input once the channel is up (see Power-up) |
 | WE | analog | | working electrode |
 | CLK | input | VDDD | 100 MHz clock |
 | RST_N | input | VDDD | asynchronous active-low reset of the controller |
@@ -67,6 +67,22 @@ where G comes from one frame at a known 300 nA at the same supply and temperatur
     I = G (VRST - VREF(COUNT)) / (VRST - V0) / (COUNT - 0.5 - L - D)
 
 with VRST = 2 V and VREF from the table at half a step below each code, as tools/model.py reads it. Because VRST, V0 and every DAC step come from one rppd type and one current, the window scales with the corner, and the one-point calibration holds at every current.
+
+## Power-up
+
+RST_N must stay low while VDDA, VDDD and IBIAS come up and for 40 us after they are in range. Until the bias is about half up and VREF has passed about 0.6 V, the front end holds the OTA's output at VSS and ties WE to VSET. The double layer then charges from the source on VSET, through that source's resistance and the electrode's, and cannot pass VSET. The source on VSET therefore carries the charging current for the first microseconds, at most VSET over the two resistances (6.7 uA at 0.4 V through 10 kOhm and 50 kOhm). After that the conveyor holds WE, and the double layer settles with the cell's own time constant, 5 us for the Randles cell above.
+
+The startup bench ramps VDDA, VDDD, IBIAS and the faradaic current together from zero, with every node at 0 V, and releases RST_N 40 us after the ramp (whole channel, extracted front end, VSET 0.4 V through 10 kOhm, in-session signoff run of this design):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| first frame's COUNT less that of a frame from the operating point, 300 nA, 1 us ramp (within one clock) | -1 | -1 | 0 |
+| the same, 10 us ramp | 0 | -1 | 0 |
+| WE above VSET at the release, worse ramp | 0.012 mV | 0.017 mV | 0.010 mV |
+| WE's peak above VSET during power-up, worse ramp | 102 mV | 1.2 mV | 109 mV |
+| double layer above VSET at the release, 20 pA, 10 us ramp | 0.64 mV | 0.54 mV | 0.81 mV |
+
+So at 300 nA the first frame is valid, and its VALID comes about 41 us after the supplies are in range. WE's peak is a glitch of a few hundred nanoseconds on the pad when the conveyor takes over, with the double layer still below VSET. At the release the electrode still draws 3 to 6 nA of charging current at 300 nA (from the double layer's level in the same runs), which falls by e every 5 us. A current of I reads within 1% in the first frame only once that current is below I / 100, so lower currents need RST_N held longer, about 55 us at 30 nA and 70 us at 1 nA (estimate from these figures, not simulated). Near 20 pA the conveyor's loop follows the decaying charging current with a lag that leaves the double layer 0.5 to 0.8 mV above VSET, and only the faradaic current removes it, 2.7 to 4.1 ms at 20 pA. The first four or five frames at 20 pA therefore read nothing, and from the second frame on every current from about 200 pA up reads as in the steady state (estimate from the same figures).
 
 ## Results
 

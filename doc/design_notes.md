@@ -395,3 +395,20 @@ The in-session clean-clone CI run of 07a15e2, which differs from caf3477 only in
 ## Extraction inside the layout target
 The first cut of the merged netlist ran `signoff extract` inside `make layout`. The front end's planted layout fault (an open strap to the third damping capacitor) then failed that extraction's match, so the fault's build would have failed, which signoff counts as no catch. The extraction and merge now sit in their own target, `make netlist`, which `make build` and the models configuration's circuit faults use, and the front end's configuration keeps `make layout` for its layout fault.
 
+## Power-up overcharged the electrode
+With the supplies, the bias and the faradaic current ramped from zero in 1 us, the conveyor drove WE to 1.83 V and left it 420 mV above VSET when RST_N rose 40 us later, and the first frame had not decided 3 us after the release, where a frame from the operating point decides at COUNT 72 (startup bench, tt, extracted front end, on the design before this change). Every other bench starts from an operating point, so none had seen it. Runs of the analog blocks alone (scratch decks, integrator held in reset, no controller) showed the chain. The OTA's output rose with VDDA while its bias was still building, and M1 passed VRST's overshoot onto WE. The DAC's IB node, coupled up to the supply by the sources' gate area, took about 20 us to come down on the 1 uA from elb_bias, and VCAS, on its 4 pF to VDDA, cut off every cascode meanwhile, so VRREF and VRST sat near 0 V. M1 then had no drain voltage, the OTA's output went to the rail, and when VRST came back M1 dumped charge that the conveyor, which only sources, cannot take back.
+
+Three changes mend it:
+- The DAC's VCAS capacitor goes to VSS, and a PMOS with its gate on VCAS pulls IB off the supply while VCAS is still low. VRREF then rises without overshoot and is within 1% of 2 V about 20 us after a 1 us ramp at tt (block run).
+- The OTA holds its output at VSS and its first stage's output at VDDA until its bias is half up and VREF, which rises with VRREF, has passed about 0.6 V. This takes seven devices and 0.9 uA, 3 uW at tt.
+- While it holds, a switch ties WE to VSET, so that the double layer charges from VSET's source towards VSET and never past it. VSET's source therefore carries the electrode's charging current during power-up, up to VSET over its own resistance and the cell's.
+
+The attempts on the way, each on block runs at tt, slow and fast with 1 and 10 us ramps (scratch decks, schematic front end):
+- The hold sensed VRST instead of VREF. VRST overshoots while the reset buffer is unbiased, so the hold let go early. VRST then followed the slow VRREF down to 1.2 to 1.5 V, the reset switch could no longer carry the electrode's charging current, VINT collapsed and the OTA's output went to the rail again (WE up to 1.25 V at slow with a 1 us ramp and 0.80 V at tt with 10 us). VREF has no such overshoot.
+- Without the switch to VSET, the double layer began to charge only when the hold let go, 6 to 10 us after the ramp, and its 5 us time constant left it 0.35 mV short at the release (tt), about 2% of 300 nA.
+- The switch opened a few microseconds after the hold let go, so that the conveyor would take over first. With its inputs joined through the switch the OTA saw only the switch's few millivolts and did not take over, and the double layer ended further from its steady level (0.33 mV short at tt against 0.18 mV). Not taken.
+- A load of 0.15/50 um (0.36 uA) on HOLD against one bias unit read within 0.01 mV of the 0.15/20 um load (0.9 uA) against two units. The shorter one was taken, because the longer would have widened the front end by 50 um.
+
+The startup bench (whole channel, extracted front end, VSET 0.4 V, 300 nA, RST_N 40 us after the ramp) now reads the first frame within one clock of a frame from the operating point at tt, slow and fast, for both ramps, and WE at the release is at most 0.017 mV above VSET (in-session signoff run of this change). On the design before the change the same bench at tt read WE 1427 mV above VSET at its peak and 420 mV at the release, and no decision 3 us after the release, a first frame at least 227 clocks late, so the count rows fail there.
+
+Two effects remain. When the switch opens, WE drops to the double layer's level and the OTA needs about 2 us to bring M1 up. It then overshoots, and VINT briefly falls below what the reset switch can hold, so WE, on its 1 pF of pad, peaks 102 to 109 mV above VSET for a few hundred nanoseconds with a 1 us ramp at tt and a 10 us ramp at fast. The double layer behind the 50 kOhm stays below VSET through it. At 20 pA the conveyor's loop follows the charging current down over five decades, and its tracking error, the OTA's output slope over its gain-bandwidth, leaves the double layer 0.54 to 0.81 mV above VSET at the release (startup bench, tt, slow and fast). Only the faradaic current removes that charge, 2.7 to 4.1 ms at 20 pA, so the first four or five frames after power-up read nothing there.
