@@ -152,7 +152,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - Power had 0.6% of margin (268.3 uW against 270 uW), because the drawn comparator switches about 80 fF more than its schematic and the reset buffer was halved to fit.
      - major (margin)
      - The comparator budgeted by its switched capacitance, at most 90 fF a cycle on the drawn cell; the reset buffer's current back only with that saving; power at most 243 uW at tt.
-     - rows comparator_switched and power_target (open in signoff/pending: 117.6 fF and 259.5 uW at tt), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
+     - rows comparator_switched and power_target (open in signoff/pending: 117.6 fF and 262.5 uW at tt, in-session CI run of 76f1f77), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
    * - 23
      - The drawn comparator was not symmetric: unequal follower wells and wiring (61.65 against 43.66 fF), follow_p beside the VDDA rail, no guard rings, and the RSTB riser 0.3 um from VRST for 68 um.
      - major
@@ -187,7 +187,7 @@ Every row of the specification was met in CI on the extracted front end when the
      - The comparator cannot meet 20 uA at 3.3 V and 100 MHz with its drawn wiring, and restoring the reset buffer first reads 281 uW.
      - major
      - Budget by switched capacitance (6.4 uA static and at most 90 fF, about 30 uA clocked); the buffer's current back only with the saving.
-     - rows comparator_switched and power_target (open in signoff/pending: 117.6 fF and 259.5 uW at tt), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
+     - rows comparator_switched and power_target (open in signoff/pending: 117.6 fF and 262.5 uW at tt, in-session CI run of 76f1f77), comparator_switched_wiring (open: 112.3 fF of wiring), and the specification's power row
    * - 30
      - Rows of ±0.5 clock on D and L separately are too tight at 30 nA and too loose together at 600 nA.
      - major

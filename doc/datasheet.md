@@ -72,38 +72,40 @@ with VRST = 2 V and VREF from the table at half a step below each code, as tools
 
 RST_N must stay low while VDDA, VDDD and IBIAS come up and for 40 us after they are in range. Until the bias is about half up and VREF has passed about 0.6 V, the front end holds the OTA's output at VSS and ties WE to VSET. The double layer then charges from the source on VSET, through that source's resistance and the electrode's, and cannot pass VSET. The source on VSET therefore carries the charging current for the first microseconds, at most VSET over the two resistances (6.7 uA at 0.4 V through 10 kOhm and 50 kOhm). After that the conveyor holds WE, and the double layer settles with the cell's own time constant, 5 us for the Randles cell above.
 
-The startup bench ramps VDDA, VDDD, IBIAS and the faradaic current together from zero, with every node at 0 V, and releases RST_N 40 us after the ramp (whole channel, extracted front end, VSET 0.4 V through 10 kOhm, in-session signoff run of this design):
+The startup bench ramps VDDA, VDDD, IBIAS and the faradaic current together from zero, with every node at 0 V, and releases RST_N 40 us after the ramp (whole channel, extracted front end, VSET 0.4 V through 10 kOhm, in-session CI run of 76f1f77):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | first frame's COUNT less that of a frame from the operating point, 300 nA, 1 us ramp (within one clock) | -1 | -1 | 0 |
 | the same, 10 us ramp | 0 | -1 | 0 |
 | WE above VSET at the release, worse ramp | 0.012 mV | 0.017 mV | 0.010 mV |
-| WE's peak above VSET during power-up, worse ramp | 102 mV | 1.2 mV | 109 mV |
+| WE's peak above VSET during power-up, worse ramp | 103 mV | 1.2 mV | 109 mV |
 | double layer above VSET at the release, 20 pA, 10 us ramp | 0.64 mV | 0.54 mV | 0.81 mV |
 
 So at 300 nA the first frame is valid, and its VALID comes about 41 us after the supplies are in range. WE's peak is a glitch of a few hundred nanoseconds on the pad when the conveyor takes over, with the double layer still below VSET. At the release the electrode still draws 3 to 6 nA of charging current at 300 nA (from the double layer's level in the same runs), which falls by e every 5 us. A current of I reads within 1% in the first frame only once that current is below I / 100, so lower currents need RST_N held longer, about 55 us at 30 nA and 70 us at 1 nA (estimate from these figures, not simulated). Near 20 pA the conveyor's loop follows the decaying charging current with a lag that leaves the double layer 0.5 to 0.8 mV above VSET, and only the faradaic current removes it, 2.7 to 4.1 ms at 20 pA. The first four or five frames at 20 pA therefore read nothing, and from the second frame on every current from about 200 pA up reads as in the steady state (estimate from the same figures).
 
 ## Results
 
-The figures in this section come from the clean-clone CI run of commit 68eb58e (`signoff run signoff/elbion.toml`, every one of its 52 rows met), unless a line names another run. Whole-channel figures are transistor runs with the controller co-simulated from its RTL, the front end as its extracted layout (capacitance only) and every other block as its schematic. Where a row has runs at VSET 0.4 and 0.7 V, the worse is given.
+The figures in this section come from the in-session clean-clone CI run of commit 76f1f77 (`signoff run signoff/elbion.toml`, every row of the specification met), unless a line names another run. Whole-channel figures are transistor runs with the controller co-simulated from its RTL, the front end as its extracted layout (capacitance only) and every other block as its schematic. Where a row has runs at VSET 0.4 and 0.7 V, the worse is given.
 
 | row of the specification | limit | tt | slow | fast |
 |---|---|---|---|---|
-| converted current at 100 nA, after the 300 nA calibration | within 6% | +0.61% | +0.51% | +0.74% |
-| converted current at 600 nA, after the 300 nA calibration | within 8% | -0.91% | +0.49% | +0.71% |
-| 30 nA, after the 300 nA calibration (main function) | within 6% | +1.60% | +1.46% | +1.18% |
+| converted current at 100 nA, after the 300 nA calibration | within 6% | -0.29% | -0.24% | +0.83% |
+| converted current at 600 nA, after the 300 nA calibration | within 8% | +1.19% | -0.26% | +1.40% |
+| 30 nA, after the 300 nA calibration (main function) | within 6% | +0.13% | +0.36% | +1.58% |
 | 2 uA flagged over range | flagged | flagged | flagged | flagged |
-| electrode potential, 600 nA less 20 pA, worst | within 1 mV | -0.03 uV | -0.03 uV | -0.22 uV |
-| 100 nA reading under 20 mV of clock-synchronous VDDA ripple | within 2% | 0% | 0% | -0.60% |
+| electrode potential, 600 nA less 20 pA, worst | within 1 mV | -0.04 uV | -0.03 uV | -0.58 uV |
+| 100 nA reading under 20 mV of clock-synchronous VDDA ripple | within 2% | 0% | 0% | 0% |
 | conveyor loop margin at 60 nA, worst of VSET 0.4 and 0.7 V | at least 45 deg | 63.9 deg | 66.6 deg | 60.3 deg |
-| conveyor loop margin at 600 nA | at least 45 deg | 80.4 deg | 84.1 deg | 76.6 deg |
-| test mode, pin open, codes 120 nA to 600 nA, lowest and highest | within 10% | +1.36%, +3.10% | +0.09%, +2.36% | +0.42%, +2.70% |
-| model less transistors at 100 nA | within 2 points | 0.00 | -0.42 | -0.60 |
-| analog power, comparator clocked, injector off | at most 270 uW | 268.3 uW | | |
-| test mode with injector mismatch, five samples | within 10% | -2.40% to +2.51% | | |
-| electrode offset before trim, 3 sigma of 30 samples (reported; in-session CI run of caf3477) | | -6.3 to +6.8 mV | | |
-| model error at 20 pA and 70 C (stretch) | within 10% | -0.02% | | |
+| conveyor loop margin at 600 nA | at least 45 deg | 80.0 deg | 83.6 deg | 76.2 deg |
+| test mode, pin open, codes 120 nA to 600 nA, lowest and highest | within 10% | +0.60%, +2.43% | +0.86%, +2.36% | -0.22%, +3.29% |
+| model less transistors at 100 nA | within 2 points | 0.00 | 0.00 | -1.76 |
+| analog power, comparator clocked, injector off | at most 270 uW | 262.5 uW | | |
+| test mode with injector mismatch, five samples | within 10% | -0.48% to +4.33% | | |
+| electrode offset before trim, 3 sigma of 30 samples (reported) | | -6.0 to +6.2 mV | | |
+| model error at 20 pA and 70 C (stretch) | within 10% | +2.38% | | |
+
+At fast the model's 300 nA frame counts 61 where the transistors count 62, and that one clock of the calibration moves the model's 100 nA reading by 1.76 points.
 
 The project holds its blocks to their own rows in the same run:
 
@@ -112,17 +114,18 @@ The project holds its blocks to their own rows in the same run:
 | DAC | INL, DNL over 256 codes | 0.001 LSB, 0.00004 LSB |
 | DAC | settling to 0.5 LSB, supply current | 247 ns, 18.7 uA |
 | sample-and-hold | pedestal, droop over 1 us | 0.30 mV, 0.002 mV |
-| reset buffer | output resistance, settling, offset sigma (10 samples), supply | 21 Ohm, 3.3 us, 0.43 mV, 4.1 uA |
+| reset buffer | output resistance, settling, offset sigma (10 samples), supply | 21 Ohm, 3.3 us, 0.32 mV, 4.1 uA |
 | reference path | level against the corner's DAC, step time against the table | 0.11 LSB, 7.5 clocks |
 | injector | error over codes 3 to 15, leakage when off | within 0.14%, 2.8 fA |
-| comparator, drawn, in the extracted front end at the corner's V0 and code-255 levels (signoff sim of db9dc08) | delay at 10 mV, offset sigma (30 samples, tt, in-session CI run of 9d8492d), systematic offset, kick on the floating integrator, input load | 3.54, 5.57, 2.97 ns; 2.12 mV; +0.30, -0.18, +1.12 mV; 0.35, 0.28, 0.46 mV; 8.3 to 9.2 fF, 37.2 fF at the slow top level |
-| comparator | lag on the 300 and 600 nA ramps less L (signoff sim of db9dc08) | -0.21 to +0.28 clock |
-| comparator | switched capacitance from its clocked current, extracted wiring of the nodes that swing (signoff sim of db9dc08) | 117.6 fF at tt, 112.3 fF |
-| front end | reading's offset L + D on its own ramps less 4.29, 300 and 600 nA (signoff sim of db9dc08; the fast run at VSET 0.4 V stops) | -0.57 to +0.47 clock |
+| comparator, drawn, in the extracted front end at the corner's V0 and code-255 levels | delay at 10 mV, offset sigma (30 samples, tt), systematic offset, kick on the floating integrator, input load | 3.54, 5.56, 2.97 ns; 2.71 mV; +0.31, -0.17, +1.13 mV; 0.35, 0.28, 0.46 mV; 8.3 to 9.2 fF, 37.2 fF at the slow top level |
+| comparator | lag on the 300 and 600 nA ramps less L | -0.21 to +0.26 clock |
+| comparator | switched capacitance from its clocked current, extracted wiring of the nodes that swing | 117.6 fF at tt, 112.3 fF |
+| front end | reading's offset L + D on its own ramps less 4.29, 300 and 600 nA | -0.56 to +0.35 clock |
 | level shifter | delay into 50 fF | 1.09 ns |
-| late frame | COUNT less the step's n for a crossing held at a step | 3 to 9 clocks |
-| test-mode entry | WE back within 0.1 mV of its DC level after TEST rises, after a code step (signoff sim of 9288905) | 22.3 to 28.8 us, at most 6.9 us |
-| model | lowest current converted before UNDER | 8.8 to 13.2 pA |
+| late frame | COUNT less the step's n for a crossing held at a step | 6 to 10 clocks |
+| test-mode entry | WE back within 0.1 mV of its DC level after TEST rises, after a code step | 22.4 to 28.8 us, at most 6.9 us |
+| start-up | first frame after a supply ramp from zero less a frame from the operating point, 300 nA (see Power-up) | -1 to 0 clocks |
+| model | lowest current converted before UNDER | 9.5 to 13.2 pA |
 | controller | testbench failures, unknown outputs after reset | 0, 0 |
 | controller | setup and hold slack (slow and fast Liberty, 5% derate), routing violations | 0.70 ns, 0.083 ns, 0 |
 
@@ -171,24 +174,24 @@ The resolution adds one clock of quantisation and the front end's noise over the
 
 ## Loop stability
 
-The conveyor is a loop of the OTA and M1 as a source follower into the electrode. Above the electrode's zero at 31.8 kHz the follower passes gm Rs / (1 + gm Rs) of the OTA's gain, so the crossover and the margin move with the current. The loop bench breaks nothing: it reads the closed loop from VSET to WE with the Randles electrode (and with the pin open for test mode) and takes the loop gain from it. Margins from the loop bench in the CI run of 68eb58e (extracted front end), worst of VSET 0.4 and 0.7 V:
+The conveyor is a loop of the OTA and M1 as a source follower into the electrode. Above the electrode's zero at 31.8 kHz the follower passes gm Rs / (1 + gm Rs) of the OTA's gain, so the crossover and the margin move with the current. The loop bench breaks nothing: it reads the closed loop from VSET to WE with the Randles electrode (and with the pin open for test mode) and takes the loop gain from it. Margins from the loop bench in the in-session CI run of 76f1f77 (extracted front end), worst of VSET 0.4 and 0.7 V:
 
 | case | row, limit | tt | slow | fast |
 |---|---|---|---|---|
 | 60 nA, electrode | loop_60n, at least 45 deg | 63.9 deg | 66.6 deg | 60.3 deg |
-| 600 nA, electrode | loop_600n, at least 45 deg | 80.4 deg | 84.1 deg | 76.6 deg |
-| 120 nA, pin open | loop_open_120n, at least 45 deg | 70.7 deg | 74.7 deg | 65.4 deg |
-| 600 nA, pin open | loop_open_600n, at least 45 deg | 75.3 deg | 80.8 deg | 69.8 deg |
-| 2 nA, electrode | reported | 18.3 deg | 18.7 deg | 17.4 deg |
-| 20 pA, electrode | reported | 17.9 deg | 16.7 deg | 19.3 deg |
+| 600 nA, electrode | loop_600n, at least 45 deg | 80.0 deg | 83.6 deg | 76.2 deg |
+| 120 nA, pin open | loop_open_120n, at least 45 deg | 70.4 deg | 74.4 deg | 65.2 deg |
+| 600 nA, pin open | loop_open_600n, at least 45 deg | 74.6 deg | 80.1 deg | 69.1 deg |
+| 2 nA, electrode | reported | 18.7 deg | 19.1 deg | 17.8 deg |
+| 20 pA, electrode | reported | 21.4 deg | 19.9 deg | 23.0 deg |
 
-Below a few nA the electrode's pole falls below the OTA's dominant pole and the margin falls towards 17 to 20 degrees. The loop stays stable there, but it rings, and its noise peaks (see the model above).
+Below a few nA the electrode's pole falls below the OTA's dominant pole and the margin falls towards 18 to 23 degrees. The loop stays stable there, but it rings, and its noise peaks (see the model above).
 
 ![Loop gain at 60 nA and 600 nA](loop_gain.png)
 
 ## Mismatch and noise
 
-Mismatch is drawn with fixed seeds at tt. In the in-session CI run of caf3477 (extracted front end, other blocks schematic) the electrode's offset before trim is -6.3 to +6.8 mV at 3 sigma (30 samples), the drawn comparator's offset sigma 2.22 mV at V0 and 2.16 mV at the code-255 level (30 samples, against the project's 2 mV), the reset buffer's 0.43 mV (10 samples), and five samples of the whole channel in test mode read within -1.96% and +5.25%.
+Mismatch is drawn with fixed seeds at tt. In the in-session CI run of 76f1f77 (extracted front end, other blocks schematic) the electrode's offset before trim is -6.0 to +6.2 mV at 3 sigma (30 samples), the drawn comparator's offset sigma 2.71 mV at V0 and 2.69 mV at the code-255 level (30 samples, against the project's 2 mV), the reset buffer's 0.32 mV (10 samples), and five samples of the whole channel in test mode read within -0.48% and +4.33%. The OTA's start-up devices redrew every sample, and the comparator's sigma read 2.22 and 2.16 mV over the samples before them (in-session CI run of caf3477), and 30 samples give its sigma a standard error of about 13%.
 
 The model reports the statistical terms apart, at the limits that the rows hold: a comparator offset sigma of 2 mV, a reset buffer offset sigma of 0.6 mV, and 0.1% of 2 V0 for the copy of the DAC's offset current that makes VRST. Above 6 nA the window is the whole volt from VRST to V0, so each is 0.2% or less. At 20 pA the window is about 75 mV, and they are 2.5%, 0.75% and 2.5% at one sigma (model, tt).
 
@@ -196,23 +199,23 @@ The noise is an estimate from .noise (see the model above). It sets the resoluti
 
 ## Power and area
 
-The analog supply draws 268.3 uW at tt, 3.3 V and 27 C while converting 100 nA with the comparator clocked and the injector off (CI run of 68eb58e), against the specification's 270 uW. With the comparator's clocked section compacted it draws 259.5 uW (in-session CI run of caf3477, extracted front end). The comparator still switches 117.6 fF a cycle against its 90 fF budget, so the design target of 243 uW is not met.
+The analog supply draws 262.5 uW at tt, 3.3 V and 27 C while converting 100 nA with the comparator clocked and the injector off (in-session CI run of 76f1f77, extracted front end), against the specification's 270 uW. Of that, 3 uW is the OTA's start-up, whose pull-up draws 0.9 uA at all times. The comparator still switches 117.6 fF a cycle against its 90 fF budget, so the design target of 243 uW is not met.
 
 | block | size |
 |---|---|
-| front end, drawn | 272.3 x 172.5 um |
+| front end, drawn | 304.8 x 172.5 um |
 | controller, routed by the stock OpenROAD flow | 305 x 305 um die, 2,186 cells, 23,145 um2 of cells |
 
 The other analog blocks are not drawn yet.
 
 ## Unmet figures
 
-Every row of the specification is met in the CI run of 68eb58e and again in the in-session CI run of caf3477, with the comparator redrawn and the front end's fingers merged. These figures of the project are open (signoff/pending), from the run of caf3477:
+Every row of the specification is met in the CI run of 68eb58e, in the in-session CI run of caf3477, and in the in-session CI run of 76f1f77, with the OTA's start-up. These figures of the project are open (signoff/pending), from the run of 76f1f77 unless a line names another:
 
 - The drawn comparator switches 117.6 fF a cycle against its 90 fF budget, so the power is over its design target of 243 uW and the reset buffer stays at 4.1 uA.
-- The drawn comparator's delay is 5.56 ns at slow against 5 ns, its load on VINT 37.2 fF at the slow corner's code-255 level against 25 fF, its systematic offset +1.12 mV at fast against 0.5 mV, and its offset sigma 2.22 mV against 2 mV (30 samples).
-- The reading's offset L + D on the front end's own ramps spans more than one constant can hold within half a clock (-0.57 clock at 600 nA and -0.61 with the pin open, both at slow), and 30 nA crosses 2.9 to 5.9 clocks earlier than the charge line.
+- The drawn comparator's delay is 5.56 ns at slow against 5 ns, its load on VINT 37.2 fF at the slow corner's code-255 level against 25 fF, its systematic offset +1.13 mV at fast against 0.5 mV, and its offset sigma 2.71 mV against 2 mV (30 samples).
+- The reading's offset L + D on the front end's own ramps spans more than one constant can hold within half a clock (-0.56 clock at 600 nA and -0.64 with the pin open, both at slow), and 30 nA crosses 1.6 to 5.3 clocks earlier than the charge line.
 - The release pedestal with the level shifter's edges is +0.84 mV at tt against the 0.5 mV budget (ramp bench, db9dc08).
-- A CI run takes 83 minutes and 8.9 CPU hours on 8 cores (in-session clean-clone run of 07a15e2) against 30 minutes and 4 hours.
+- A CI run takes 74 minutes and 8.1 CPU hours on 8 cores (in-session clean-clone run of 76f1f77) against 30 minutes and 4 hours.
 
 The plots are generated by tools/plots.py (`make plots RUNS=...`) from the outputs of the CI run of 68eb58e: its model bench, its convert rows and its loop bench. The layout picture is generated by `make layout-png`.
