@@ -82,7 +82,7 @@ The startup bench ramps VDDA, VDDD, IBIAS and the faradaic current together from
 | WE's peak above VSET during power-up, worse ramp | 103 mV | 1.2 mV | 109 mV |
 | double layer above VSET at the release, 20 pA, 10 us ramp | 0.64 mV | 0.54 mV | 0.81 mV |
 
-So at 300 nA the first frame is valid, and its VALID comes about 41 us after the supplies are in range. WE's peak is a glitch on the pad when the conveyor takes over. In block runs of the same ramps WE stays more than 10 mV above VSET for under a microsecond, while the double layer is still 75 to 125 mV below VSET. At the release the electrode still draws 3 to 6 nA of charging current at 300 nA (from the double layer's level in the same runs), which falls by e every 5 us. A current of I reads within 1% in the first frame only once that current is below I / 100, so lower currents need RST_N held longer, about 55 us at 30 nA and 70 us at 1 nA (estimate from these figures, not simulated). Near 20 pA the conveyor's loop follows the decaying charging current with a lag that leaves the double layer 0.5 to 0.8 mV above VSET, and only the faradaic current removes it, 2.7 to 4.1 ms at 20 pA. The first four or five frames at 20 pA therefore read nothing, and from the second frame on every current from about 200 pA up reads as in the steady state (estimate from the same figures).
+So at 300 nA the first frame is valid, and its VALID comes about 41 us after the supplies are in range. WE's peak is a glitch on the pad when the conveyor takes over. In runs of the analog blocks alone with the same ramps (scratch decks, schematic front end, not committed) WE stays more than 10 mV above VSET for under a microsecond, while the double layer is still 75 to 125 mV below VSET. At the release the electrode still draws 3 to 6 nA of charging current at 300 nA (from the double layer's level in the same runs), which falls by e every 5 us. A current of I reads within 1% in the first frame only once that current is below I / 100, so lower currents need RST_N held longer, about 55 us at 30 nA and 70 us at 1 nA (estimate from these figures, not simulated). Near 20 pA the conveyor's loop follows the decaying charging current with a lag that leaves the double layer 0.5 to 0.8 mV above VSET, and only the faradaic current removes it, 2.7 to 4.1 ms at 20 pA. The first four or five frames at 20 pA therefore read nothing, and from the second frame on every current from about 200 pA up reads as in the steady state (estimate from the same figures).
 
 ## Results
 

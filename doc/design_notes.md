@@ -411,7 +411,7 @@ The attempts on the way, each on block runs at tt, slow and fast with 1 and 10 u
 
 The startup bench (whole channel, extracted front end, VSET 0.4 V, 300 nA, RST_N 40 us after the ramp) now reads the first frame within one clock of a frame from the operating point at tt, slow and fast, for both ramps, and WE at the release is at most 0.017 mV above VSET (in-session CI run of 76f1f77). On the design before the change the same bench at tt read WE 1427 mV above VSET at its peak and 420 mV at the release, and no decision 3 us after the release, a first frame at least 227 clocks late, so the count rows fail there.
 
-Two effects remain. When the switch opens, WE drops to the double layer's level and the OTA needs about 2 us to bring M1 up. It then overshoots, and VINT briefly falls below what the reset switch can hold, so WE, on its 1 pF of pad, peaks 103 to 109 mV above VSET with a 1 us ramp at tt and a 10 us ramp at fast (same run). In block runs of those two cases WE stays more than 10 mV above VSET for 0.6 and 0.8 us, while the double layer behind the 50 kOhm is still 75 to 125 mV below VSET. At 20 pA the conveyor's loop follows the charging current down over five decades, and its tracking error, the OTA's output slope over its gain-bandwidth, leaves the double layer 0.54 to 0.81 mV above VSET at the release (startup bench, tt, slow and fast). Only the faradaic current removes that charge, 2.7 to 4.1 ms at 20 pA, so the first four or five frames after power-up read nothing there.
+Two effects remain. When the switch opens, WE drops to the double layer's level and the OTA needs about 2 us to bring M1 up. It then overshoots, and VINT briefly falls below what the reset switch can hold, so WE, on its 1 pF of pad, peaks 103 to 109 mV above VSET with a 1 us ramp at tt and a 10 us ramp at fast (same run). In block runs of those two cases (scratch decks, schematic front end) WE stays more than 10 mV above VSET for 0.6 and 0.8 us, while the double layer behind the 50 kOhm is still 75 to 125 mV below VSET. At 20 pA the conveyor's loop follows the charging current down over five decades, and its tracking error, the OTA's output slope over its gain-bandwidth, leaves the double layer 0.54 to 0.81 mV above VSET at the release (startup bench, tt, slow and fast). Only the faradaic current removes that charge, 2.7 to 4.1 ms at 20 pA, so the first four or five frames after power-up read nothing there.
 
 ## Test-mode mismatch sample stopped at a decision edge
 The new start-up devices redrew the mismatch samples, and in a signoff run of the change before its commit, sample 1 of the test-mode deck at tt stopped in its code-6 frame at 964.9 ns with "Timestep too small" and a step of 1.25e-21 s, "cause unrecorded", 2.4 ns after the deciding clock edge. A copy of that frame alone (scratch deck, 83 s of CPU) stopped at the same instant. With every node saved, the last accepted steps were 0.2 ns long, and both latch nodes of the StrongARM were falling together through 1.9 and 1.6 V, the same signature as the ramp bench's stop at fast above. A larger iteration limit and a lower maximum order did not help. The KLU solver stopped at the same instant and named VDDD as the node in trouble. The 1 nF decoupling on VDDD had no series resistance. With 0.1 Ohm of ESR, as a ceramic capacitor has, the frame ran through (count 85), and so did the whole deck with all five samples (-0.48% to +4.33%, `signoff sim` of the test-mode bench at tt, and the same in the in-session CI run of 76f1f77). A shunt of 1 TOhm on every node, the trapezoidal rule, a default abstol and no loosened trtol also let that frame through, but the shunt stopped the same sample's code-3 frame instead, and the others change the whole channel's step control, so only the ESR was taken, in the whole-channel decks and the startup bench. As with the ramp bench, what it changes may be only the round-off of that step, and another deck can meet such a point again.
