@@ -3,14 +3,6 @@ Elbion power-up: the first frame after supplies ramp from zero, against a frame 
 .include ../cells/elb_top.spice
 .model elb_ctl d_cosim simulation="$ROOT/build/elb_cosim.so" delay=10p
 
-* WHOLE-CHANNEL TOLERANCES
-.option abstol=1e-10 chgtol=1e-13
-
-* COMPARATOR SR LATCH
-* As in the other whole-channel benches, for the frame from the operating point.
-.nodeset v(xtop.xfe.xcmp_hold)=3 v(xtop.xfe.xcmp_hold_b)=0
-.nodeset v(xtop.xfe.xcmp.hold)=3 v(xtop.xfe.xcmp.hold_b)=0
-
 * SUPPLIES AND BIAS
 * With up = 0, VDDA, VDDD, the bias current and the faradaic current rise together from zero over tramp; with
 * up = 1 they stand at their values from the start. The clock and RST_N wait twait.
@@ -35,22 +27,8 @@ vclk clk_src 0 pulse(0 {vddd} {twait+2.5n} 100p 100p 4.9n 10n)
 rclk clk_src clk 100
 vrstn rstn_src 0 pwl(0 0 {twait+10n} 0 {twait+10.1n} {vddd})
 rrstn rstn_src rst_n 1k
-vtest test_src 0 0
-rtest test_src test 1k
-vtc3 tc3_src 0 0
-vtc2 tc2_src 0 0
-vtc1 tc1_src 0 0
-vtc0 tc0_src 0 0
-rtc3 tc3_src tc3 1k
-rtc2 tc2_src tc2 1k
-rtc1 tc1_src tc1 1k
-rtc0 tc0_src tc0 1k
-
-xtop vdda vddd 0 ibias vset we clk rst_n test tc3 tc2 tc1 tc0
-+ c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 over under valid elb_top
-
-.save v(valid) v(over) v(under) v(vddd) v(we) v(ele) v(vset_src) v(xtop.xfe.vint)
-+ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
+.include channel_core.inc
+.save v(we) v(ele) v(vset_src)
 
 .control
 * FRAME FROM THE OPERATING POINT

@@ -42,7 +42,7 @@ We therefore took out every device that does nothing in a conversion, with every
 The channel went from 582 to 376 devices (MOS from 386 thick-oxide and 172 core devices to 274 and 78). The same 300 nA window then cost 129 s with the default tolerances, against 253 s before.
 
 ## Tolerances of the whole-channel decks
-The whole-channel decks (benches/common_channel.inc) add `abstol=1e-10 chgtol=1e-13`. Benches of pA and fA figures (electrode, injector, loop) never include that file. We ran the same 300, 100 and 600 nA frames at tt with and without the two options (schematic, signoff sim, about nine runs sharing the 8 cores). Both gave counts of 72, 206 and 38. The frames cost 142.6 s of CPU a microsecond with the defaults and 75.3 s with the options. The fast corner's 100 nA frame, which had stopped at 1.8325 us, now runs through.
+The whole-channel decks (benches/channel_core.inc, which every one of them includes) add `abstol=1e-10 chgtol=1e-13`. Benches of pA and fA figures (electrode, injector, loop) never include that file. We ran the same 300, 100 and 600 nA frames at tt with and without the two options (schematic, signoff sim, about nine runs sharing the 8 cores). Both gave counts of 72, 206 and 38. The frames cost 142.6 s of CPU a microsecond with the defaults and 75.3 s with the options. The fast corner's 100 nA frame, which had stopped at 1.8325 us, now runs through.
 
 ## Operating points of the DAC switch drivers
 With the cross-coupled switch drivers, the DAC bench's operating point for code 161 came back at 1.346 V instead of 1.584 V, after gmin and source stepping had both failed. Plain Newton from the previous code, where six drivers flip at once, loses the latches. The linearity loop now sets `option noopiter`, which starts every operating point with gmin stepping, and all 256 codes converge.
@@ -279,7 +279,7 @@ Note that the written deck sets VSET again after its control block, so a copy cu
 ## Test-mode mismatch sample stopped
 In the in-session CI run of 9d8492d and in the CI run after it, mismatch sample 5 of the test-mode deck at tt printed a count of 0 for code 3: its frame stopped with "Timestep too small; initial timepoint: cause unrecorded". The log showed the cause one step earlier. The operating point of every frame of that sample failed plain Newton, gmin stepping and source stepping, and was reached only by the transient operating point, which failed for code 3. The other samples converged at gmin stepping in every frame.
 
-An operating point of that sample's code-3 frame alone reproduced it, with NaN at every node in the last iteration. With the StrongARM precharged, both inputs of the comparator's SR latch are low, so the latch holds either state and the operating point has three solutions. The nominal run settles with `hold` high, and code 4 of sample 5 with `hold` low. A `.nodeset` of `hold` and `hold_b` (either way round) made the same operating point converge at gmin stepping. The whole-channel decks (benches/common_channel.inc) now start the latch in the nominal state, `hold` high. The full sample-5 deck then ran all 14 frames with no failed stepping and read -0.38% to +2.78% over codes 3 to 15 (scratch copy of the CI deck with the nodeset added, 1,390 s of CPU).
+An operating point of that sample's code-3 frame alone reproduced it, with NaN at every node in the last iteration. With the StrongARM precharged, both inputs of the comparator's SR latch are low, so the latch holds either state and the operating point has three solutions. The nominal run settles with `hold` high, and code 4 of sample 5 with `hold` low. A `.nodeset` of `hold` and `hold_b` (either way round) made the same operating point converge at gmin stepping. The whole-channel decks (benches/channel_core.inc) now start the latch in the nominal state, `hold` high. The full sample-5 deck then ran all 14 frames with no failed stepping and read -0.38% to +2.78% over codes 3 to 15 (scratch copy of the CI deck with the nodeset added, 1,390 s of CPU).
 
 ## Damping fault refused by the layout script
 The CI run after 9d8492d could not build the planted damping fault (2 pF in place of 20 pF). The preamplifier's tail capacitor was placed from the damping capacitors' size, so with the fault's smaller squares it moved left under the OTA, and its riser came too close to the OTA's cascode node on Metal3; the layout script refused it. The capacitor is now placed from the comparator's own position, at the same place as before in the product (the GDS is unchanged, compared with strmcmp), and the fault draws.
