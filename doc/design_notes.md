@@ -409,7 +409,7 @@ The attempts on the way, each on block runs at tt, slow and fast with 1 and 10 u
 - The switch opened a few microseconds after the hold let go, so that the conveyor would take over first. With its inputs joined through the switch the OTA saw only the switch's few millivolts and did not take over, and the double layer ended further from its steady level (0.33 mV short at tt against 0.18 mV). Not taken.
 - A load of 0.15/50 um (0.36 uA) on HOLD against one bias unit read within 0.01 mV of the 0.15/20 um load (0.9 uA) against two units. The shorter one was taken, because the longer would have widened the front end by 50 um.
 
-The startup bench (whole channel, extracted front end, VSET 0.4 V, 300 nA, RST_N 40 us after the ramp) now reads the first frame within one clock of a frame from the operating point at tt, slow and fast, for both ramps, and WE at the release is at most 0.017 mV above VSET (in-session CI run of 76f1f77). On the design before the change the same bench at tt read WE 1427 mV above VSET at its peak and 420 mV at the release, and no decision 3 us after the release, a first frame at least 227 clocks late, so the count rows fail there.
+The startup bench (whole channel, extracted front end, VSET 0.4 V, 300 nA, RST_N 40 us after the ramp) now reads the first frame within one clock of a frame from the operating point at tt, slow and fast, for both ramps, and WE at the release is at most 0.017 mV above VSET (in-session CI run of 76f1f77). On the design before the change the same bench at tt read WE 1427 mV above VSET at its peak and 420 mV at the release, and no decision 3 us after the release, a first frame at least 227 clocks late, so the count rows fail there. On a scratch copy of this design with HOLD stuck at VSS by a patch (a deliberate test bug, schematic front end, `signoff sim` at tt), the 1 us ramp read WE 1534 mV above VSET at its peak and 475 mV at the release and a first frame at least 237 clocks late, and the 10 us ramp stopped at 8.3 us with a time step too small on IBIAS, so signoff reported every row of the bench as not measured, which fails.
 
 Two effects remain. When the switch opens, WE drops to the double layer's level and the OTA needs about 2 us to bring M1 up. It then overshoots, and VINT briefly falls below what the reset switch can hold, so WE, on its 1 pF of pad, peaks 103 to 109 mV above VSET with a 1 us ramp at tt and a 10 us ramp at fast (same run). In block runs of those two cases (scratch decks, schematic front end) WE stays more than 10 mV above VSET for 0.6 and 0.8 us, while the double layer behind the 50 kOhm is still 75 to 125 mV below VSET. At 20 pA the conveyor's loop follows the charging current down over five decades, and its tracking error, the OTA's output slope over its gain-bandwidth, leaves the double layer 0.54 to 0.81 mV above VSET at the release (startup bench, tt, slow and fast). Only the faradaic current removes that charge, 2.7 to 4.1 ms at 20 pA, so the first four or five frames after power-up read nothing there.
 
