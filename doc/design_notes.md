@@ -415,3 +415,6 @@ Two effects remain. When the switch opens, WE drops to the double layer's level 
 
 ## Test-mode mismatch sample stopped at a decision edge
 The new start-up devices redrew the mismatch samples, and in a signoff run of the change before its commit, sample 1 of the test-mode deck at tt stopped in its code-6 frame at 964.9 ns with "Timestep too small" and a step of 1.25e-21 s, "cause unrecorded", 2.4 ns after the deciding clock edge. A copy of that frame alone (scratch deck, 83 s of CPU) stopped at the same instant. With every node saved, the last accepted steps were 0.2 ns long, and both latch nodes of the StrongARM were falling together through 1.9 and 1.6 V, the same signature as the ramp bench's stop at fast above. A larger iteration limit and a lower maximum order did not help. The KLU solver stopped at the same instant and named VDDD as the node in trouble. The 1 nF decoupling on VDDD had no series resistance. With 0.1 Ohm of ESR, as a ceramic capacitor has, the frame ran through (count 85), and so did the whole deck with all five samples (-0.48% to +4.33%, `signoff sim` of the test-mode bench at tt, and the same in the in-session CI run of 76f1f77). A shunt of 1 TOhm on every node, the trapezoidal rule, a default abstol and no loosened trtol also let that frame through, but the shunt stopped the same sample's code-3 frame instead, and the others change the whole channel's step control, so only the ESR was taken, in the whole-channel decks and the startup bench. As with the ramp bench, what it changes may be only the round-off of that step, and another deck can meet such a point again.
+
+## Start-up switch against the input pair's well
+The first layout of the start-up devices placed the WE-to-VSET switch 0.6 um right of the OTA input pair's n-well, and DRC reported its substrate tap 0.62 um too close to that well (NW.f1). The switch now stands 2.5 um from the well, as the other groups do; DRC and LVS are clean.
