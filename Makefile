@@ -53,9 +53,11 @@ $(LATE): $(RTL) benches/elb_cosim_preset.vlt benches/elb_cosim_late.v
 	cd build && ngspice vlnggen ../benches/elb_cosim_preset.vlt $(addprefix ../,$(RTL)) ../benches/elb_cosim_late.v > vlnggen_late.log 2>&1
 	test -f $@ || { cat build/vlnggen_late.log; exit 1; }
 
-# The front end is drawn afresh every time, so it always follows the schematic's sizes.
+# The front end is drawn afresh every time, so it always follows the schematic's sizes. The kit's PCell library
+# writes its preprocessed modules under one fixed name in the temporary folder, so every KLayout run gets its own:
+# the planted faults build their layouts at once, and one build read a module that another had just removed.
 layout:
-	$(KLAYOUT) -r layout/elb_frontend.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/elb_frontend.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic writes each gate finger as its own transistor, so the whole-channel runs take the extracted netlist with
 # the fingers merged back, which has fewer compiled devices to evaluate at every iteration. The front end's own

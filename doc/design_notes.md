@@ -418,3 +418,6 @@ The new start-up devices redrew the mismatch samples, and in a signoff run of th
 
 ## Start-up switch against the input pair's well
 The first layout of the start-up devices placed the WE-to-VSET switch 0.6 um right of the OTA input pair's n-well, and DRC reported its substrate tap 0.62 um too close to that well (NW.f1). The switch now stands 2.5 um from the well, as the other groups do; DRC and LVS are clean.
+
+## Planted fault's layout build raced another
+In the clean-clone CI run of d86a947 the integrator fault's build failed in 32 s: KLayout stopped with no file `/tmp/via_stack_code_pre.py`. The kit's PCell library writes each preprocessed module under one fixed name in the temporary folder and removes it after loading, and signoff builds the planted faults' layouts at once, so one build read a module that another had just removed. signoff counts a failed build as no catch, and the run ended SIGNOFF FAIL on the faults check; the specification rows were as in the run of 76f1f77. `make layout` now gives each KLayout run its own temporary folder. It draws the same GDS (strmcmp), and no CI run has been made with it.
